@@ -1,0 +1,140 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tiqadc import bench_decision, bench_ramp, converter, measure, post_bank, post_noise
+from tiqadc.measure import MeasureError
+from tiqadc.spicerun import Setup, SimulationError
+
+CASES = Path(__file__).parent / "cases"
+LADDER = 0.42 + 0.025 * np.arange(15)
+
+
+# conversion schedule
+
+def test_schedule_edges_follow_the_hold():
+    schedule = converter.Schedule([0.5] * 4)
+    assert schedule.hold(2) == pytest.approx(converter.FIRST_HOLD + 20e-6)
+    assert schedule.strobe_rise(2) - schedule.hold(2) == pytest.approx(50e-9)
+    assert schedule.strobe_fall(2) - schedule.strobe_rise(2) == pytest.approx(50e-9)
+    assert schedule.capture(2) - schedule.hold(2) == pytest.approx(150e-9)
+    assert schedule.stop == pytest.approx(converter.FIRST_HOLD + 40e-6)
+
+
+def test_input_moves_between_holds():
+    schedule = converter.Schedule([0.1, 0.7, 0.3])
+    words = [float(word) for word in schedule.input_pwl().split()]
+    times, levels = words[0::2], words[1::2]
+    assert np.all(np.diff(times) > 0)
+    for index, level in enumerate([0.1, 0.7, 0.3]):
+        assert np.interp(schedule.hold(index), times, levels) == pytest.approx(level)
+        assert np.interp(schedule.capture(index), times, levels) == pytest.approx(level)
+
+
+def test_bench_drives_through_kit_cells_and_sets_a_step():
+    deck = converter.bench(converter.Schedule([0.5, 0.6]), ["v(vin)"], "out.txt")
+    assert "rsrc vsrc vin 1k" in deck
+    assert "xbuf_stb stb stb_in vdd_bench 0 sg13g2_buf_1" in deck
+    assert deck.count("sg13g2_dfrbpq_1") == 4
+    assert " 0 100n" in deck.split(".tran", 1)[1].split("\n")[0]
+
+
+def test_registered_code_reads_q0_as_lsb():
+    schedule = converter.Schedule([0.5])
+    time = np.array([0.0, schedule.stop])
+    data = {"time": time, "v(q0)": np.full(2, 1.2), "v(q1)": np.zeros(2), "v(q2)": np.full(2, 1.2), "v(q3)": np.zeros(2)}
+    assert converter.registered_code(data, schedule, 0, 1.2) == 5
+
+
+# ramp and decision plans
+
+def test_ramp_spans_one_and_a_half_lsb_past_the_ends():
+    levels = bench_ramp.ramp_levels(LADDER)
+    lsb = measure.lsb(LADDER)
+    judged = levels[converter.WARM_UP:]
+    assert len(judged) == 128
+    assert judged[0] == pytest.approx(LADDER[0] - 1.5 * lsb)
+    assert judged[-1] == pytest.approx(LADDER[-1] + 1.5 * lsb)
+    assert np.all(np.diff(judged) > 0)
+
+
+def test_decision_starts_each_case_from_the_other_side():
+    lsb = measure.lsb(LADDER)
+    plan = bench_decision.cases(LADDER)
+    assert len(plan) == 30
+    for far, level, channel, side in plan:
+        threshold = LADDER[channel - 1]
+        if side == "above":
+            assert level == pytest.approx(threshold + 0.25 * lsb)
+            assert far < LADDER[0]
+        else:
+            assert level == pytest.approx(threshold - 0.25 * lsb)
+            assert far > LADDER[-1]
+        # the tested latch must change state
+        assert (measure.ideal_code(far, LADDER) >= channel) != (measure.ideal_code(level, LADDER) >= channel)
+
+
+# bank figures
+
+def test_bank_figures_from_a_known_sweep():
+    figures = dict(line.split(" = ") for line in post_bank.figures(CASES / "bank_sweep.txt", 1.2))
+    assert float(figures["thr1_v"]) == pytest.approx(0.42, abs=1e-4)
+    assert float(figures["thr8_v"]) == pytest.approx(0.60, abs=1e-4)
+    assert float(figures["span_v"]) == pytest.approx(0.35, abs=1e-4)
+    assert float(figures["dnl_max_lsb"]) == pytest.approx(0.2, abs=2e-3)
+    assert int(figures["missing_codes"]) == 0
+
+
+def test_bank_fails_on_a_garbled_sweep():
+    with pytest.raises(MeasureError):
+        post_bank.figures(CASES / "wrdata_short_row.txt", 1.2)
+
+
+# noise figures
+
+def test_hold_capacitance_sums_the_plates():
+    assert post_noise.hold_capacitance(CASES / "sample_block.sp") == pytest.approx(4.5e-12)
+    assert post_noise.hold_capacitance(CASES / "sample_block.sp", "wcs") == pytest.approx(4.95e-12)
+    assert post_noise.hold_capacitance(CASES / "sample_block.sp", "bcs") == pytest.approx(4.05e-12)
+
+
+@pytest.mark.parametrize("name", ["sample_block_no_size.sp", "wrdata_good.txt"])
+def test_hold_capacitance_needs_sized_plates(name):
+    with pytest.raises(MeasureError):
+        post_noise.hold_capacitance(CASES / name)
+
+
+def test_noise_rows_are_read_in_order():
+    rows = post_noise.read_noise(CASES / "noise_good.txt")
+    assert [row[0] for row in rows] == list(range(1, 16))
+    assert rows[8][2] == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.txt", "missing.txt", "wrdata_good.txt"])
+def test_noise_rows_fail_when_garbled(name):
+    with pytest.raises(MeasureError):
+        post_noise.read_noise(CASES / name)
+
+
+def test_noise_picks_the_worst_channel(tmp_path, monkeypatch):
+    for name in ("bank_sweep.txt", "noise_good.txt"):
+        (tmp_path / name.replace("_sweep", "").replace("_good", "")).write_text((CASES / name).read_text())
+    monkeypatch.setattr(post_noise, "ROOT", CASES.parent.parent)
+    monkeypatch.setattr(post_noise, "hold_capacitance", lambda path, corner: 4.5e-12)
+    figures = dict(line.split(" = ") for line in post_noise.figures(tmp_path, 1.2, 27, "typ"))
+    lsb = 0.025
+    kt_c = 1.380649e-23 * 300.15 / 4.5e-12
+    assert float(figures["noise_lsb"]) == pytest.approx(np.sqrt((2e-3 / 40) ** 2 + kt_c) / lsb, rel=1e-3)
+    assert float(figures["noise9_lsb"]) > float(figures["noise8_lsb"])
+
+
+# ngspice runs
+
+def test_a_failed_simulation_fails_the_bench(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    setup = Setup("selftest")
+    setup.folder = tmp_path
+    deck = "* broken\nr1 a 0 1k\nvin a 0 1\nx1 a b nosuchcell\n.op\n.end\n"
+    with pytest.raises(SimulationError):
+        setup.run("broken", deck, 1)
