@@ -59,15 +59,19 @@ set wr_singlescale
 set wr_vecnames
 wrdata bank.txt v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 echo "channel vbias_v onoise_v gain" > noise.txt
+* the noise analyses keep their own vectors
+delete all
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   setplot dc1
-  meas dc vbias when v(xarray.xch$k.o1)=v(xarray.xch$k.o2)
+  meas dc vbias when v(xarray.xch{$k}.o1)=v(xarray.xch{$k}.o2)
+  set bias = $&vbias
   alter vin dc = $&vbias
-  noise v(xarray.xch$k.o1) vin dec 20 1k 10meg
-  let gain = abs(onoise_spectrum[0] / inoise_spectrum[0])
-  setplot previous
-  let onoise = onoise_total
-  echo "$k $&vbias $&onoise $&gain" >> noise.txt
+  noise v(xarray.xch{$k}.o1) vin dec 20 1k 10meg
+  set onoise = $&onoise_total
+  ac lin 1 1k 1k
+  let gain = abs(v(xarray.xch{$k}.o1))
+  set gain = $&gain
+  echo "$k $bias $onoise $gain" >> noise.txt
 end
 .endc
 .end

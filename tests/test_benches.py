@@ -37,7 +37,18 @@ def test_bench_drives_through_kit_cells_and_sets_a_step():
     assert "rsrc vsrc vin 1k" in deck
     assert "xbuf_stb stb stb_in vdd_bench 0 sg13g2_buf_1" in deck
     assert deck.count("sg13g2_dfrbpq_1") == 4
-    assert " 0 100n" in deck.split(".tran", 1)[1].split("\n")[0]
+    step = deck.split(".tran", 1)[1].split()[3]
+    assert step == converter.MAX_STEP and float(step.replace("u", "e-6").replace("n", "e-9")) >= 100e-9
+
+
+def test_warm_up_comes_first_and_is_not_judged():
+    schedule = converter.Schedule.warmed([0.3, 0.4])
+    assert schedule.levels == [0.3] * converter.WARM_UP + [0.3, 0.4]
+    assert list(schedule.judged) == [converter.WARM_UP, converter.WARM_UP + 1]
+
+
+def test_segments_keep_the_order():
+    assert converter.segments(list(range(5)), 2) == [[0, 1], [2, 3], [4]]
 
 
 def test_registered_code_reads_q0_as_lsb():
@@ -52,7 +63,7 @@ def test_registered_code_reads_q0_as_lsb():
 def test_ramp_spans_one_and_a_half_lsb_past_the_ends():
     levels = bench_ramp.ramp_levels(LADDER)
     lsb = measure.lsb(LADDER)
-    judged = levels[converter.WARM_UP:]
+    judged = levels
     assert len(judged) == 128
     assert judged[0] == pytest.approx(LADDER[0] - 1.5 * lsb)
     assert judged[-1] == pytest.approx(LADDER[-1] + 1.5 * lsb)
@@ -138,3 +149,47 @@ def test_a_failed_simulation_fails_the_bench(tmp_path, monkeypatch):
     deck = "* broken\nr1 a 0 1k\nvin a 0 1\nx1 a b nosuchcell\n.op\n.end\n"
     with pytest.raises(SimulationError):
         setup.run("broken", deck, 1)
+
+
+# segments run again after a simulator stop
+
+class FakeSetup:
+    def __init__(self, folder, failures):
+        self.folder, self.failures, self.decks = folder, list(failures), []
+
+    def preamble(self, title):
+        return title + "\n"
+
+    def run(self, name, deck, minutes):
+        self.decks.append(deck)
+        if self.failures:
+            raise SimulationError(self.failures.pop(0))
+        (self.folder / f"{name}.txt").write_text(" time v(vin)\n 0 0.1\n 1e-3 0.1\n")
+
+
+def test_a_stopped_segment_runs_again_later(tmp_path):
+    setup = FakeSetup(tmp_path, ["ramp0: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1e-05)"])
+    runs, again = converter.simulate(setup, "ramp", [[0.5, 0.6]], ["v(vin)"], 1)
+    assert again == 1
+    schedule = runs[0][0]
+    assert schedule.delay == converter.RETRY_DELAY
+    assert schedule.strobe_rise(0) == pytest.approx(converter.FIRST_HOLD + converter.RETRY_DELAY + 50e-9)
+    assert setup.decks[0] != setup.decks[1]
+
+
+def test_a_segment_that_stops_twice_fails(tmp_path):
+    setup = FakeSetup(tmp_path, ["Timestep too small"] * 2)
+    with pytest.raises(SimulationError):
+        converter.simulate(setup, "ramp", [[0.5]], ["v(vin)"], 1)
+
+
+def test_other_simulator_errors_are_not_retried(tmp_path):
+    setup = FakeSetup(tmp_path, ["ngspice failed (Error: unknown subckt)"])
+    with pytest.raises(SimulationError):
+        converter.simulate(setup, "ramp", [[0.5]], ["v(vin)"], 1)
+    assert len(setup.decks) == 1
+
+
+def test_a_clean_run_is_not_counted(tmp_path):
+    runs, again = converter.simulate(FakeSetup(tmp_path, []), "ramp", [[0.5], [0.6]], ["v(vin)"], 1)
+    assert again == 0 and len(runs) == 2

@@ -7,6 +7,7 @@ from .spicerun import Setup
 
 OVERDRIVE_LSB = 0.25
 FAR_LSB = 1.5
+CASES_PER_RUN = 5
 
 
 def cases(thresholds):
@@ -24,36 +25,34 @@ def main():
     setup = Setup("decision")
     thresholds = converter.dc_thresholds(setup)
     plan = cases(thresholds)
-    levels = [plan[0][0]] * converter.WARM_UP
-    for far, judged_level, _, _ in plan:
-        levels += [far, judged_level]
-    schedule = converter.Schedule(levels)
+    groups = converter.segments(plan, CASES_PER_RUN)
     saves = ["v(vin)", "v(xdut.vh)", "v(stb)", "v(b0)", "v(b1)", "v(b2)", "v(b3)"]
-    setup.run("decision", setup.preamble("* decision cases") + converter.bench(schedule, saves, "decision.txt"), 45)
-    data = measure.read_wrdata(setup.folder / "decision.txt", ["time", *saves])
-    time = data["time"]
-    bits = [data[f"v({name})"] for name in converter.BITS]
+    levels = [[level for far, judged, _, _ in group for level in (far, judged)] for group in groups]
+    runs, again = converter.simulate(setup, "decision", levels, saves, 45)
 
     worst, wrong, skipped, kicks = 0.0, 0, 0, []
     report = ["channel side vin_v expected t_valid_ns wrong kick_mv"]
-    for number, (_, level, channel, side) in enumerate(plan):
-        index = converter.WARM_UP + 2 * number + 1
-        period = (time >= schedule.hold(index)) & (time < schedule.hold(index + 1))
-        rise = measure.crossing(time[period], data["v(stb)"][period], setup.vdd / 2)
-        fall = measure.crossing(time[period], -data["v(stb)"][period], -setup.vdd / 2)
-        before = converter.at(time, data["v(xdut.vh)"], schedule.strobe_rise(index) - 1e-9)
-        after = converter.at(time, data["v(xdut.vh)"], fall)
-        kicks.append((before, after))
-        if not measure.judged(level, thresholds, OVERDRIVE_LSB):
-            skipped += 1
-            report.append(f"{channel} {side} {level:.6f} - skipped")
-            continue
-        expected = measure.ideal_code(level, thresholds)
-        window = (time >= rise - 5e-9) & (time <= fall + 5e-9)
-        t_valid, is_wrong = measure.t_valid(time[window], [bit[window] for bit in bits], rise, fall, expected, setup.vdd)
-        worst = max(worst, t_valid)
-        wrong += is_wrong
-        report.append(f"{channel} {side} {level:.6f} {expected} {t_valid:.3f} {int(is_wrong)} {(after - before) * 1e3:.3f}")
+    for group, (schedule, data) in zip(groups, runs):
+        time, vh, strobe = data["time"], data["v(xdut.vh)"], data["v(stb)"]
+        bits = [data[f"v({name})"] for name in converter.BITS]
+        for number, (_, level, channel, side) in enumerate(group):
+            index = schedule.warm_up + 2 * number + 1
+            period = (time >= schedule.hold(index)) & (time < schedule.hold(index + 1))
+            rise = measure.crossing(time[period], strobe[period], setup.vdd / 2)
+            fall = measure.crossing(time[period], -strobe[period], -setup.vdd / 2)
+            before = converter.at(time, vh, schedule.strobe_rise(index) - 1e-9)
+            after = converter.at(time, vh, fall)
+            kicks.append((before, after))
+            if not measure.judged(level, thresholds, OVERDRIVE_LSB):
+                skipped += 1
+                report.append(f"{channel} {side} {level:.6f} - skipped")
+                continue
+            expected = measure.ideal_code(level, thresholds)
+            window = (time >= rise - 5e-9) & (time <= fall + 5e-9)
+            t_valid, is_wrong = measure.t_valid(time[window], [bit[window] for bit in bits], rise, fall, expected, setup.vdd)
+            worst = max(worst, t_valid)
+            wrong += is_wrong
+            report.append(f"{channel} {side} {level:.6f} {expected} {t_valid:.3f} {int(is_wrong)} {(after - before) * 1e3:.3f}")
     (setup.folder / "cases.txt").write_text("\n".join(report) + "\n")
 
     for k, level in enumerate(thresholds, 1):
@@ -62,6 +61,7 @@ def main():
     print(f"wrong_codes = {wrong}")
     print(f"skipped_cases = {skipped}")
     print(f"kick_mv = {measure.kick([b for b, _ in kicks], [a for _, a in kicks]) * 1e3:.4f}")
+    print(f"resimulated_segments = {again}")
 
 
 if __name__ == "__main__":

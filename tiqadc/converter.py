@@ -1,10 +1,15 @@
 """Transient decks of the whole converter: a schedule of conversions and the bench around tiq_adc."""
 
 import dataclasses
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import measure
+from .post_bank import CHANNELS
+from .spicerun import ROOT, SimulationError
 
 PERIOD = 10e-6
 HOLD_TO_STROBE = 50e-9
@@ -17,8 +22,14 @@ INPUT_STEP_DELAY = 1e-6
 INPUT_EDGE = 10e-9
 PIN_CAPACITANCE = "1p"
 SOURCE_RESISTANCE = "1k"
-MAX_STEP = "100n"
-WARM_UP = 3
+MAX_STEP = "1u"
+WARM_UP = 2
+# conversions of one ngspice run, each with its own warm-up
+SEGMENT = 16
+# the shift of every edge when a segment is run again
+RETRY_DELAY = 0.1e-9
+# ngspice runs at once in a command bench
+JOBS = int(os.environ.get("TIQ_JOBS", "4"))
 
 BITS = ["b0", "b1", "b2", "b3"]
 REGISTERED = ["q0", "q1", "q2", "q3"]
@@ -26,13 +37,23 @@ REGISTERED = ["q0", "q1", "q2", "q3"]
 
 @dataclasses.dataclass
 class Schedule:
-    """One input level for each conversion. The first WARM_UP conversions are not judged."""
+    """One input level for each conversion. The first warm_up conversions are not judged."""
 
     levels: list
     period: float = PERIOD
+    warm_up: int = 0
+    delay: float = 0.0
+
+    @classmethod
+    def warmed(cls, judged, period=PERIOD):
+        return cls([judged[0]] * WARM_UP + list(judged), period, WARM_UP)
+
+    @property
+    def judged(self):
+        return range(self.warm_up, len(self.levels))
 
     def hold(self, index):
-        return FIRST_HOLD + index * self.period
+        return FIRST_HOLD + self.delay + index * self.period
 
     def strobe_rise(self, index):
         return self.hold(index) + HOLD_TO_STROBE
@@ -93,6 +114,38 @@ def bench(schedule, saves, data_file):
     return "\n".join(lines)
 
 
+def simulate(setup, name, segments, saves, minutes):
+    """Run each segment of judged levels as its own transient, several at once.
+
+    Returns the schedule and data of each segment, and how many segments were run a second time.
+    """
+
+    def one(index):
+        schedule = Schedule.warmed(segments[index])
+        data_file = f"{name}{index}.txt"
+        for attempt in range(2):
+            deck = setup.preamble(f"* {name}, segment {index}") + bench(schedule, saves, data_file)
+            try:
+                setup.run(f"{name}{index}", deck, minutes)
+                break
+            except SimulationError as error:
+                # ngspice now and then stops with 'timestep too small' just after a strobe edge, at a
+                # place that moves with any change of tolerance or timing. Such a segment is run once
+                # more with every edge a little later. A second stop fails the bench.
+                if attempt or "timestep too small" not in str(error).lower():
+                    raise
+                schedule = dataclasses.replace(schedule, delay=RETRY_DELAY)
+        return schedule, measure.read_wrdata(setup.folder / data_file, ["time", *saves])
+
+    with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+        runs = list(pool.map(one, range(len(segments))))
+    return runs, sum(schedule.delay > 0 for schedule, _ in runs)
+
+
+def segments(levels, size=SEGMENT):
+    return [levels[start:start + size] for start in range(0, len(levels), size)]
+
+
 def at(time, trace, when):
     return float(np.interp(when, time, trace))
 
@@ -104,30 +157,13 @@ def registered_code(data, schedule, index, vdd):
 
 
 def dc_thresholds(setup, minutes=10):
-    """Thresholds of the whole converter by a DC sweep of vin, strobe and track held on."""
-    deck = setup.preamble("* converter thresholds, strobe held on") + "\n".join([
-        "vdd vdd 0 {vdd}",
-        "vbench vdd_bench 0 {vdd}",
-        "vin vsrc 0 0",
-        f"rsrc vsrc vin {SOURCE_RESISTANCE}",
-        f"cpin vin 0 {PIN_CAPACITANCE}",
-        "vsmp smp_in 0 {vdd}",
-        "vstb stb_in 0 {vdd}",
-        "xbuf_smp smp smp_in vdd_bench 0 sg13g2_buf_1",
-        "xbuf_stb stb stb_in vdd_bench 0 sg13g2_buf_1",
-        "xdut vin smp stb b0 b1 b2 b3 vdd 0 tiq_adc",
-        *(f"xflop{bit} q{bit} 0 b{bit} vdd_bench vdd_bench 0 sg13g2_dfrbpq_1" for bit in range(4)),
-        ".dc vin 0 {vdd} 0.5m",
-        ".control",
-        "save " + " ".join(f"v(xdut.t{k})" for k in range(1, 16)),
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata dc_sweep.txt " + " ".join(f"v(xdut.t{k})" for k in range(1, 16)),
-        ".endc",
-        ".end",
-        ""])
-    setup.run("thresholds", deck, minutes)
-    names = ["v-sweep"] + [f"v(xdut.t{k})" for k in range(1, 16)]
-    data = measure.read_wrdata(setup.folder / "dc_sweep.txt", names)
-    return measure.thresholds(data["v-sweep"], [data[f"v(xdut.t{k})"] for k in range(1, 16)], setup.vdd)
+    """The bank's DC thresholds: the bank deck, strobe held on, with this corner's header and cells.
+
+    A DC sweep of the whole converter failed to converge at ss, where a latch and the kit
+    flip-flops fold at a threshold, so the sweep runs on the bank alone.
+    """
+    body = [line for line in (ROOT / "benches" / "bank.sp").read_text().splitlines()[1:]
+            if not re.match(r"(?i)\.(lib|include|end\b|param\s+vdd\b)", line)]
+    setup.run("bank", setup.preamble("* bank sweep for the thresholds") + "\n".join(body) + "\n.end\n", minutes)
+    data = measure.read_wrdata(setup.folder / "bank.txt", ["v-sweep", *CHANNELS])
+    return measure.thresholds(data["v-sweep"], [data[name] for name in CHANNELS], setup.vdd)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +16,12 @@ FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\
 
 class SimulationError(RuntimeError):
     pass
+
+
+def simulator_options():
+    """The options that signoff gives every simulation, so that a run by hand matches it."""
+    with open(ROOT / "signoff" / "tiq_adc.toml", "rb") as config:
+        return tomllib.load(config)["spice"]["options"]
 
 
 class Setup:
@@ -44,7 +51,7 @@ class Setup:
         self.header.write_text(
             f".lib {models}/cornerMOSlv.lib mos_tt\n"
             f".lib {models}/cornerCAP.lib cap_typ\n"
-            ".option seed=1 method=gear reltol=1e-4\n.temp 27\n.param vdd=1.2\n")
+            f".option seed=1 {simulator_options()}\n.temp 27\n.param vdd=1.2\n")
         cells = [f'.include "{ROOT / "spice" / block}.sp"' for block in BLOCKS]
         cells.append(f'.include "{pdk}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"')
         self.netlist.write_text("\n".join(cells) + "\n")

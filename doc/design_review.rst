@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it. They worked concrete
+cases through it, some by hand from the kit's model files and some in ngspice on stand-in circuits of
+their own. A second review of the plan, by reading alone, added the cases R1 to R3. The table keeps each
+fault that was shown, its fix, and the test or run of this project that covers it. "Pending" names a
+part that is not built yet. Its rule is written into that part's entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the gating devices in the supply path the first inverter's channels form anew at every
+       strobe and pull charge out of vh. A stand-in bank at typical moved vh by about 53 mV (2 LSB),
+       with the sign set by the previous code.
+     - fatal
+     - Drain-side gating: the gating devices sit between each first-inverter device's drain and the
+       output. The hold capacitor is sized from the kick that remains.
+     - ``decision`` and ``ramp`` print ``kick_mv``. ``decision`` converts each case after a conversion
+       at the far end of the range. ``ramp_typical`` holds the code errors at zero.
+   * - 2
+     - A decision time taken as "within 10% of the final rail" reads 0 ns for a channel that never
+       moves, and a shifted but ordered ramp has no sequence fault.
+     - serious
+     - A code is valid only when it equals the code given by the bench's own DC thresholds. A code
+       still wrong when the strobe falls counts in ``wrong_codes`` and sets ``t_valid_ns`` to the
+       whole window. ``ramp`` prints ``code_errors`` at every corner.
+     - ``tests/test_measure.py`` (a code wrong at the strobe's fall); the project's rows
+       ``ramp_code_errors`` and ``decision_wrong_codes`` at every corner.
+   * - 3
+     - Short first-inverter devices push the threshold sum above the supply at ss 1.08 V -40 C, so
+       thresholds bunch and reverse (a DNL of 3.8 LSB in a stand-in).
+     - fatal as planned
+     - Every first-inverter device is 1 to 2 um long and the ratio is set with width. ss, ff and fs
+       are in the sizing loop.
+     - ``bank`` at all five corners (rows ``monotonic``, ``dnl``, ``span``).
+   * - 4
+     - At the end channels the strong device sets the threshold, so a small strong device spoils
+       matching (45 missing codes over 20 seeds at ss in a stand-in).
+     - serious
+     - Both first-inverter devices get about 1 um2 or more, the strong one the area that holds the
+       threshold sigma near 1.4 mV at ss.
+     - ``bank`` over 20 seeds at tt and ss (rows ``monotonic_mismatch``, ``dnl_mismatch``).
+   * - 5
+     - 0.25 LSB of overdrive at ss left a third of a stand-in's cases wrong or unresolved within the
+       strobe.
+     - serious
+     - Each first inverter gets the current that the decision at ss needs, with a span near 0.2 V at
+       ss and 28 ns of the 40 ns for the array and latch.
+     - ``decision`` at ss from both ends of the range (row ``decision_time``).
+   * - 6
+     - The threshold (tk at vdd/2) differs from the first inverter's switching voltage by up to
+       0.4 LSB, and diode-connected characterisation misses DIBL and the narrow-width shift.
+     - serious
+     - The model characterises each device at its own size with its drain free and its gating device
+       in series, and includes the second inverter.
+     - Pending with the model (row ``model_agreement``).
+   * - 7
+     - A noise bench biased at the threshold from a 0.5 mV sweep sat at a rail and read volts of
+       input noise.
+     - serious
+     - Noise is taken at each first inverter's output, biased where that output equals the second
+       inverter's trip level, divided by the stage's gain, plus the hold capacitor's kT/C. A gain
+       under the floor (10 V/V) fails the run.
+     - ``noise`` at all five corners prints each channel's bias and gain.
+       ``tests/test_measure.py`` (gain under the floor).
+   * - 8
+     - A channel that never crosses vdd/2 has no threshold and reads as no missing code.
+     - serious
+     - A channel without a crossing fails the run.
+     - ``tests/test_measure.py`` (a stuck channel raises).
+   * - 9
+     - The sequencer was undefined at reset, at enable and at mode changes (an untracked first hold, a
+       strobe held on by reset, a lost clear).
+     - serious
+     - Reset holds smp high and stb low, the first hold comes a full track time after enable, inputs
+       from the core are synchronised and act at the period boundary.
+     - Pending with the logic (rows ``logic_bench``, ``logic_reset``).
+   * - 10
+     - The logic bench has no thresholds in a clean clone.
+     - serious
+     - A fixed threshold table in tests/cases, written by the model and committed with its generator.
+     - Pending with the logic.
+   * - 11
+     - The charge budget was 15 times too high, and a 1/2 um switch leaves about 1 LSB at 1 MS/s.
+     - minor (stretch)
+     - Charge budgeted at about 9 pC, a 4/8 um switch for 1 MS/s.
+     - ``ramp`` prints ``charge_pc``. ``ramp_fast`` is pending.
+   * - 12
+     - A ramp with a 1 ns step limit runs for over an hour a corner.
+     - serious for CI
+     - Every transient sets its maximum step explicitly (1 us in the converter's benches) and lets
+       the sources' breakpoints set the rest. The ramp and the decision cases run in segments, four
+       at a time.
+     - ``tests/test_benches.py`` (the step of the converter's transient). CPU times in the README.
+   * - 13
+     - The DC operating point leaves the latches at mid-supply, which drew 945 pC in the first period
+       and gave a false backward step at ss.
+     - serious
+     - Every transient bench runs warm-up conversions that are not judged and averages power over the
+       judged ones.
+     - ``ramp`` (three warm-up conversions, rows ``power`` and ``ramp``).
+   * - 14
+     - A second inverter that copies the first did not switch within the strobe at ss.
+     - serious
+     - The second inverter is unratioed and sized for speed. The model includes it.
+     - ``decision`` at ss. The model's part is pending.
+   * - 15
+     - Transient runs stopped with "timestep too small" at the bare node behind the 1 kohm source.
+     - minor
+     - The input pin carries 1 pF of pad and wire estimate.
+     - Every transient bench at every corner.
+   * - 16
+     - An nMOS of 1 um length leaks 12 nA/um at ff 1.32 V 85 C.
+     - serious for idle current
+     - No long nMOS sits off and ungated across the supply, and the benches' kit cells run from their
+       own supply.
+     - ``idle`` at every corner (row ``idle_current`` at ff).
+   * - 17
+     - Ramp steps of 0.13 LSB hide a kick that depends on the previous input.
+     - serious
+     - The decision bench converts each case after a conversion at the far end of the range and
+       judges the code.
+     - ``decision`` at every corner (``wrong_codes``).
+   * - R1
+     - The decision bench made the tested channel switch in only half of its cases. After a low-end
+       conversion a case just below an upper threshold leaves that latch at 0, so its falling decision
+       was never timed.
+     - serious
+     - Each case above a threshold follows a conversion at the low end of the range, and each case
+       below one follows a conversion at the high end, so the tested latch always changes state.
+     - ``tests/test_benches.py`` (every case changes the tested latch); ``decision`` at every corner.
+   * - R2
+     - The window and count buses cross from the core's clock domain bit by bit, so a mixed value
+       (low = 15 while it moves from 7 to 8) can be used for a whole period and wake the core falsely.
+     - serious
+     - The core writes window, count and fast together. At the period boundary the group is loaded
+       only when two successive synchronised samples of all its bits agree.
+     - Pending with the logic.
+   * - R3
+     - It was undefined whether wake returns after a clear while the value stays outside the window.
+     - serious
+     - A clear restarts the outside-window count, so wake returns after count further results
+       outside. A wake raised in the same cycle as a clear wins.
+     - Pending with the logic.

@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each failure met while the converter was built, with its cause and its fix.
+
+Length parameter named ``ln``
+   The channel subcircuit first took its device lengths as ``ln`` and ``lp``. ngspice reads ``ln`` as
+   its logarithm, so the kit model's ``l=ln`` failed with "Undefined parameter [l]". The lengths are
+   now ``lenn`` and ``lenp``.
+
+Strobe charge over its share
+   The first sizing of the array drew 6.3 pC per strobe at tt (132 uA at mid-range). Both devices of
+   every first inverter were scaled to 0.7 of their width, down to the 1 um2 floor of the weak
+   device, which gave 4.6 pC. The slowest decision at ss stayed at 16.5 ns, because channel 15 was
+   already at the floor.
+
+Operating point of the array at low input
+   At tt with vh at 0.1 V the first DC point needs gmin stepping and prints a singular-matrix
+   warning. It completes, and the sweep is unaffected. No change was made.
+
+Noise bench with a saved-vector list
+   The noise bench first kept the ``save`` list of its DC sweep, and every ``noise`` analysis then
+   stopped with "no data saved for Noise analysis". The list is now deleted after the sweep.
+
+Noise bench node names
+   ``v(xarray.xch$k.o1)`` made ngspice look for a variable named ``k.o1``. The loop variable is now
+   written ``{$k}``. Vectors of one analysis are not visible once the next analysis has made its
+   own plot, so each result is copied into a shell variable before the next analysis runs.
+
+Ramp stopped with "timestep too small"
+   The first ramp at typical, one transient of 131 conversions with a 100 ns step limit, stopped at
+   1.085 ms on node vin at a strobe's rising edge, after 13 minutes. The same ramp with reltol=1e-3
+   stopped at 1.145 ms. Cut into segments of 16 conversions, one segment still stopped 10 ns after a
+   strobe edge (node ``xbuf_clk.net1``), and it did so every time it was rerun. A larger iteration
+   limit (itl4=100) did not help. The same segment ran through with a 100 ns step limit, with
+   reltol=1e-3, with the trapezoidal method and with ``rshunt=1e12``. Every simulation now runs
+   with ``method=gear reltol=1e-4 rshunt=1e12``. The shunt of 1 Tohm on each node adds at most about
+   1 nA to the supply current. The ramp and the decision cases are run in segments of at most 18
+   conversions, four at a time, which also cut the ramp's wall time to a quarter.
+
+Sample switch for 1 MS/s
+   The 4/8 um switch of the plan is 8.3 kohm at ss and 0.6 V, but 18.6 kohm at 0.55 V, where both
+   devices sit near their thresholds at ss and -40 C. A step ending at 0.55 V was still 3.3 mV off
+   after 0.8 us. The switch is 8/16 um, which leaves 0.2 mV and raises the pedestal from about 0.03
+   to 0.1 mV.
+
+Clock buffer leakage
+   The first clock buffer had 6/12 um output stages and leaked 98 nA at ff 1.32 V 85 C with the
+   strobe low. Every stage was halved, which gave 56 nA with edges still under 1 ns at ss.

@@ -1,0 +1,29 @@
+* clock buffers of the tiq converter
+.subckt tiq_clkbuf smp stb smp_t smp_c en en_b vdd vss
+
+* sample switch, true phase
+xsmp_in_n smp_b smp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the kit buffer
+xsmp_in_p smp_b smp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsmp_t_n smp_t smp_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ about 20 fF of switch gates
+xsmp_t_p smp_t smp_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* sample switch, complement phase
+* One weaker stage, so its edge lands with the two-stage true phase.
+xsmp_c_n smp_c smp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsmp_c_p smp_c smp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* strobe, true phase for footers and latch enables
+xen_1_n en_1 stb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ fan-out of six
+xen_1_p en_1 stb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xen_n en en_1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ 0.3 pF in under 1 ns at ss
+xen_p en en_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+
+* strobe, complement phase for headers
+xen_b_1_n en_b_1 stb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xen_b_1_p en_b_1 stb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xen_b_2_n en_b_2 en_b_1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ taper of three
+xen_b_2_p en_b_2 en_b_1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xen_b_n en_b en_b_2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ 0.3 pF, matched to en
+xen_b_p en_b en_b_2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+
+.ends tiq_clkbuf

@@ -1,0 +1,21 @@
+* sample switch and hold capacitor of the tiq converter
+.subckt tiq_sample vin vh smp_t smp_c vdd vss
+
+* switch
+* The pair is near its weakest at 0.55 V, where both devices sit close to
+* threshold at ss and cold. There it is about 10 kohm, which settles a 0.4 V
+* step to 1 mV within 0.8 us.
+xswitch_n vin smp_t vh vss sg13_lv_nmos w=8u l=0.13u ng=2
+xswitch_p vin smp_c vh vdd sg13_lv_pmos w=16u l=0.13u ng=4
+
+* half-size dummies on vh
+xdummy_n vh smp_c vh vss sg13_lv_nmos w=4u l=0.13u ng=1
+xdummy_p vh smp_t vh vdd sg13_lv_pmos w=8u l=0.13u ng=2
+
+* hold capacitor, 10 pF
+* Each plate is 5 pF, 57.74 um square at 1.5 fF/um2. Change the count, not
+* the plate, to resize it, so no side passes 75 um.
+xhold_1 vh vss cap_cmim w=57.74u l=57.74u
+xhold_2 vh vss cap_cmim w=57.74u l=57.74u
+
+.ends tiq_sample
