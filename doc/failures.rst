@@ -27,16 +27,23 @@ Noise bench node names
    written ``{$k}``. Vectors of one analysis are not visible once the next analysis has made its
    own plot, so each result is copied into a shell variable before the next analysis runs.
 
-Ramp stopped with "timestep too small"
-   The first ramp at typical, one transient of 131 conversions with a 100 ns step limit, stopped at
-   1.085 ms on node vin at a strobe's rising edge, after 13 minutes. The same ramp with reltol=1e-3
-   stopped at 1.145 ms. Cut into segments of 16 conversions, one segment still stopped 10 ns after a
-   strobe edge (node ``xbuf_clk.net1``), and it did so every time it was rerun. A larger iteration
-   limit (itl4=100) did not help. The same segment ran through with a 100 ns step limit, with
-   reltol=1e-3, with the trapezoidal method and with ``rshunt=1e12``. Every simulation now runs
-   with ``method=gear reltol=1e-4 rshunt=1e12``. The shunt of 1 Tohm on each node adds at most about
-   1 nA to the supply current. The ramp and the decision cases are run in segments of at most 18
-   conversions, four at a time, which also cut the ramp's wall time to a quarter.
+Transients stopped with "timestep too small"
+   The first ramp at typical, one transient of 131 conversions with gear integration, stopped at
+   1.085 ms on node vin at a strobe's rising edge, after 13 minutes. Most later stops came at the
+   rising edge of the second conversion after the operating point. The place of the stop moved with
+   every change of tolerance, step limit or timing, and a run that stopped did so again at each
+   rerun. A larger iteration limit (itl4), other pivot tolerances, a 1 Tohm shunt on every node and
+   the KLU solver each cured one case and failed another. With trapezoidal integration every case
+   that had stopped ran through, so every simulation now runs with ``reltol=1e-4`` and ngspice's
+   default method. The ramp and the decision cases also run in segments of at most 18
+   conversions, four at a time, which cut the ramp's wall time to a quarter.
+
+DC sweep of the whole converter at ss
+   The decision bench first found its thresholds by a DC sweep of the whole converter with the
+   strobe held on. At ss 1.08 V -40 C gmin and source stepping failed at vin = 0.595 V, where a latch
+   folds as its channel crosses. The bank alone (clock buffer, array and latches) sweeps cleanly,
+   so the ramp and decision benches take the bank's own DC thresholds from the bank deck, run with
+   their corner's header and cells.
 
 Sample switch for 1 MS/s
    The 4/8 um switch of the plan is 8.3 kohm at ss and 0.6 V, but 18.6 kohm at 0.55 V, where both

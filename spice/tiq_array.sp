@@ -29,14 +29,22 @@ xn4 t tb s4n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xf4 s4n en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends
 
+* end dummy
+* first-inverter devices alone, drains on their own rails, so vh sees the end channel's gate and
+* no node floats at DC
+.subckt tiq_dummy vh vdd vss
++ wn=0.97u lenn=2u ngn=1 wp=3.08u lenp=1u ngp=1
+xpm vdd vh vdd vdd sg13_lv_pmos w={wp} l={lenp} ng={ngp}
+xnm vss vh vss vss sg13_lv_nmos w={wn} l={lenn} ng={ngn}
+.ends
+
 .subckt tiq_array vh en en_b
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15
 + vdd vss
 
-* end dummy
-* same load on vh as channel 1, enables tied off so that it never conducts
-xdum0 vh vss vdd dum0_t dum0_tb vdd vss tiq_channel
+* end dummies, sized as their neighbours
+xdum0 vh vdd vss tiq_dummy
 + wn=3.07u lenn=2u ngn=1 wp=1u lenp=1u ngp=1
 
 * channels
@@ -75,7 +83,6 @@ xch14 vh en en_b t14 tb14 vdd vss tiq_channel
 xch15 vh en en_b t15 tb15 vdd vss tiq_channel
 + wn=0.5u lenn=2u ngn=1 wp=21.4u lenp=1u ngp=5 $ 0.756 V, slowest decision at ss (16.5 ns)
 
-* end dummy
-xdum16 vh vss vdd dum16_t dum16_tb vdd vss tiq_channel
+xdum16 vh vdd vss tiq_dummy
 + wn=0.5u lenn=2u ngn=1 wp=21.4u lenp=1u ngp=5
 .ends

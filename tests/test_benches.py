@@ -37,7 +37,9 @@ def test_bench_drives_through_kit_cells_and_sets_a_step():
     assert "rsrc vsrc vin 1k" in deck
     assert "xbuf_stb stb stb_in vdd_bench 0 sg13g2_buf_1" in deck
     assert deck.count("sg13g2_dfrbpq_1") == 4
-    step = deck.split(".tran", 1)[1].split()[3]
+    words = deck.split(".tran", 1)[1].split()
+    assert float(words[1]) > converter.Schedule([0.5, 0.6]).stop
+    step = words[3]
     assert step == converter.MAX_STEP and float(step.replace("u", "e-6").replace("n", "e-9")) >= 100e-9
 
 
@@ -167,18 +169,24 @@ class FakeSetup:
         (self.folder / f"{name}.txt").write_text(" time v(vin)\n 0 0.1\n 1e-3 0.1\n")
 
 
-def test_a_stopped_segment_runs_again_later(tmp_path):
+def test_a_stopped_segment_runs_again_with_gear(tmp_path):
     setup = FakeSetup(tmp_path, ["ramp0: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 1e-05)"])
     runs, again = converter.simulate(setup, "ramp", [[0.5, 0.6]], ["v(vin)"], 1)
-    assert again == 1
-    schedule = runs[0][0]
-    assert schedule.delay == converter.RETRY_DELAY
-    assert schedule.strobe_rise(0) == pytest.approx(converter.FIRST_HOLD + converter.RETRY_DELAY + 50e-9)
-    assert setup.decks[0] != setup.decks[1]
+    assert again == 1 and len(runs) == 1
+    assert "method=gear" not in setup.decks[0]
+    assert "method=gear" in setup.decks[1]
 
 
-def test_a_segment_that_stops_twice_fails(tmp_path):
+def test_a_segment_runs_a_third_time_with_a_tighter_tolerance(tmp_path):
     setup = FakeSetup(tmp_path, ["Timestep too small"] * 2)
+    runs, again = converter.simulate(setup, "ramp", [[0.5]], ["v(vin)"], 1)
+    assert again == 2
+    assert ".option reltol=1e-3" in setup.decks[0]
+    assert ".option reltol=1e-4" in setup.decks[2]
+
+
+def test_a_segment_that_stops_three_times_fails(tmp_path):
+    setup = FakeSetup(tmp_path, ["Timestep too small"] * 3)
     with pytest.raises(SimulationError):
         converter.simulate(setup, "ramp", [[0.5]], ["v(vin)"], 1)
 

@@ -61,7 +61,7 @@ def main():
     print(f"wrong_codes = {wrong}")
     print(f"skipped_cases = {skipped}")
     print(f"kick_mv = {measure.kick([b for b, _ in kicks], [a for _, a in kicks]) * 1e3:.4f}")
-    print(f"resimulated_segments = {again}")
+    print(f"extra_runs = {again}")
 
 
 if __name__ == "__main__":

@@ -50,7 +50,7 @@ def main():
     print(f"power_uw = {power * 1e6:.4f}")
     print(f"charge_pc = {power / setup.vdd * converter.PERIOD * 1e12:.4f}")
     print(f"kick_mv = {measure.kick(before, after) * 1e3:.4f}")
-    print(f"resimulated_segments = {again}")
+    print(f"extra_runs = {again}")
 
 
 if __name__ == "__main__":

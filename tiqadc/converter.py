@@ -24,10 +24,14 @@ PIN_CAPACITANCE = "1p"
 SOURCE_RESISTANCE = "1k"
 MAX_STEP = "1u"
 WARM_UP = 2
+# simulated past the last conversion, so that its whole period lies inside the run
+TAIL = 0.5e-6
 # conversions of one ngspice run, each with its own warm-up
 SEGMENT = 16
-# the shift of every edge when a segment is run again
-RETRY_DELAY = 0.1e-9
+# The converter's transients run at ngspice's default tolerance, which halves their CPU time
+# against the 1e-4 of the DC and noise benches. A stopped segment runs again with gear
+# integration, then with the tighter tolerance.
+RETRY_OPTIONS = [".option reltol=1e-3\n", ".option reltol=1e-3 method=gear\n", ".option reltol=1e-4\n"]
 # ngspice runs at once in a command bench
 JOBS = int(os.environ.get("TIQ_JOBS", "4"))
 
@@ -42,7 +46,6 @@ class Schedule:
     levels: list
     period: float = PERIOD
     warm_up: int = 0
-    delay: float = 0.0
 
     @classmethod
     def warmed(cls, judged, period=PERIOD):
@@ -53,7 +56,7 @@ class Schedule:
         return range(self.warm_up, len(self.levels))
 
     def hold(self, index):
-        return FIRST_HOLD + self.delay + index * self.period
+        return FIRST_HOLD + index * self.period
 
     def strobe_rise(self, index):
         return self.hold(index) + HOLD_TO_STROBE
@@ -99,7 +102,7 @@ def bench(schedule, saves, data_file):
         "",
         *(f"xflop{bit} q{bit} clk b{bit} vdd_bench vdd_bench 0 sg13g2_dfrbpq_1" for bit in range(4)),
         "",
-        f".tran 1n {schedule.stop:.12g} 0 {MAX_STEP}",
+        f".tran 1n {schedule.stop + TAIL:.12g} 0 {MAX_STEP}",
         "",
         ".control",
         "save " + " ".join(saves),
@@ -117,29 +120,27 @@ def bench(schedule, saves, data_file):
 def simulate(setup, name, segments, saves, minutes):
     """Run each segment of judged levels as its own transient, several at once.
 
-    Returns the schedule and data of each segment, and how many segments were run a second time.
+    Returns the schedule and data of each segment, and how many segments ran a second time.
     """
 
     def one(index):
         schedule = Schedule.warmed(segments[index])
         data_file = f"{name}{index}.txt"
-        for attempt in range(2):
-            deck = setup.preamble(f"* {name}, segment {index}") + bench(schedule, saves, data_file)
+        deck = bench(schedule, saves, data_file)
+        # ngspice now and then stops with 'timestep too small' just after a strobe edge, in a state
+        # that a change of integration method or tolerance avoids. A third stop fails the bench.
+        for again, options in enumerate(RETRY_OPTIONS):
             try:
-                setup.run(f"{name}{index}", deck, minutes)
+                setup.run(f"{name}{index}", setup.preamble(f"* {name}, segment {index}") + options + deck, minutes)
                 break
             except SimulationError as error:
-                # ngspice now and then stops with 'timestep too small' just after a strobe edge, at a
-                # place that moves with any change of tolerance or timing. Such a segment is run once
-                # more with every edge a little later. A second stop fails the bench.
-                if attempt or "timestep too small" not in str(error).lower():
+                if again == len(RETRY_OPTIONS) - 1 or "timestep too small" not in str(error).lower():
                     raise
-                schedule = dataclasses.replace(schedule, delay=RETRY_DELAY)
-        return schedule, measure.read_wrdata(setup.folder / data_file, ["time", *saves])
+        return schedule, measure.read_wrdata(setup.folder / data_file, ["time", *saves]), again
 
     with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
         runs = list(pool.map(one, range(len(segments))))
-    return runs, sum(schedule.delay > 0 for schedule, _ in runs)
+    return [(schedule, data) for schedule, data, _ in runs], sum(again for _, _, again in runs)
 
 
 def segments(levels, size=SEGMENT):
