@@ -43,6 +43,8 @@ xflop1 q1 clk b1 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 xflop2 q2 clk b2 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 xflop3 q3 clk b3 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 
+* the default trapezoidal rule stopped this transient at a strobe edge at sf 1.32 V 85 C
+.option method=gear
 .tran 1n 240u 0 1u
 
 * the last 25 us of each 30 us window, after the edges have settled

@@ -28,15 +28,38 @@ Noise bench node names
    own plot, so each result is copied into a shell variable before the next analysis runs.
 
 Transients stopped with "timestep too small"
-   The first ramp at typical, one transient of 131 conversions with gear integration, stopped at
-   1.085 ms on node vin at a strobe's rising edge, after 13 minutes. Most later stops came at the
-   rising edge of the second conversion after the operating point. The place of the stop moved with
-   every change of tolerance, step limit or timing, and a run that stopped did so again at each
-   rerun. A larger iteration limit (itl4), other pivot tolerances, a 1 Tohm shunt on every node and
-   the KLU solver each cured one case and failed another. With trapezoidal integration every case
-   that had stopped ran through, so every simulation now runs with ``reltol=1e-4`` and ngspice's
-   default method. The ramp and the decision cases also run in segments of at most 18
-   conversions, four at a time, which cut the ramp's wall time to a quarter.
+   The first ramp at typical, one transient of 131 conversions with gear integration and
+   reltol=1e-4, stopped at 1.085 ms on node vin at a strobe's rising edge, after 13 minutes. Later
+   stops came at the rising edge of stb_in, most often in the second conversion after the operating
+   point. The place of a stop moved with every change of tolerance, step limit, stop time or bench
+   element, while a given deck stopped at the same place at every rerun. A larger iteration limit
+   (itl4), other pivot tolerances, a 1 Tohm shunt on every node, the KLU solver, trapezoidal
+   integration and a shift of every edge by 0.1 ns each cured some cases and failed others. No
+   cure was found. The ramp and the decision cases now run in segments of at most 18 conversions,
+   four at a time, and a segment that stops runs again with gear integration and at other
+   tolerances, up to five runs. A fifth stop fails the bench, and each bench prints how many extra
+   runs it needed (extra_runs). In the first clean run of CI one ramp segment at ss stopped at
+   three settings, and the idle deck stopped at sf 1.32 V 85 C with the trapezoidal rule. The
+   ladder then got its last two settings, and the idle deck runs with gear integration.
+
+CPU time of the first whole run
+   The first whole sign-off run took 226 CPU-minutes and 32 minutes on 8 cores, against a budget
+   of about 95 CPU-minutes. The converter's transients now run at ngspice's default tolerance
+   (reltol=1e-3), which cut the ramp at typical from about 14 to 7 CPU-minutes. The decision time
+   at ss moved from 28.63 ns to 28.58 ns, and the ramp's codes did not change.
+
+Ramp power window past the end of the run
+   The ramp averaged its supply current up to the end of its last conversion, which was also the
+   end of the transient. ngspice's last time point fell a rounding error short of it, so the
+   measurement refused the window and the ramp failed at every corner of the first whole run. Each
+   transient now runs 0.5 us past its last conversion.
+
+End dummies floating at DC
+   The end dummies were first whole channels with their enables tied off, so their inner nodes had
+   no DC path but leakage. At ss 1.08 V -40 C 10 of the 20 mismatch samples of the bank failed to
+   find an operating point. The dummies are now the first-inverter devices alone, with their
+   drains on their own rails, which keeps the end channels' gate load on vh. All 20 samples then
+   ran.
 
 DC sweep of the whole converter at ss
    The decision bench first found its thresholds by a DC sweep of the whole converter with the

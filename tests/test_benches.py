@@ -185,8 +185,8 @@ def test_a_segment_runs_a_third_time_with_a_tighter_tolerance(tmp_path):
     assert ".option reltol=1e-4" in setup.decks[2]
 
 
-def test_a_segment_that_stops_three_times_fails(tmp_path):
-    setup = FakeSetup(tmp_path, ["Timestep too small"] * 3)
+def test_a_segment_that_stops_at_every_setting_fails(tmp_path):
+    setup = FakeSetup(tmp_path, ["Timestep too small"] * len(converter.RETRY_OPTIONS))
     with pytest.raises(SimulationError):
         converter.simulate(setup, "ramp", [[0.5]], ["v(vin)"], 1)
 

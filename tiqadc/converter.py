@@ -30,8 +30,9 @@ TAIL = 0.5e-6
 SEGMENT = 16
 # The converter's transients run at ngspice's default tolerance, which halves their CPU time
 # against the 1e-4 of the DC and noise benches. A stopped segment runs again with gear
-# integration, then with the tighter tolerance.
-RETRY_OPTIONS = [".option reltol=1e-3\n", ".option reltol=1e-3 method=gear\n", ".option reltol=1e-4\n"]
+# integration and with other tolerances.
+RETRY_OPTIONS = [".option reltol=1e-3\n", ".option reltol=1e-3 method=gear\n", ".option reltol=1e-4\n",
+                 ".option reltol=1e-4 method=gear\n", ".option reltol=3e-4\n"]
 # ngspice runs at once in a command bench
 JOBS = int(os.environ.get("TIQ_JOBS", "4"))
 
@@ -128,7 +129,7 @@ def simulate(setup, name, segments, saves, minutes):
         data_file = f"{name}{index}.txt"
         deck = bench(schedule, saves, data_file)
         # ngspice now and then stops with 'timestep too small' just after a strobe edge, in a state
-        # that a change of integration method or tolerance avoids. A third stop fails the bench.
+        # that a change of integration method or tolerance avoids. A fifth stop fails the bench.
         for again, options in enumerate(RETRY_OPTIONS):
             try:
                 setup.run(f"{name}{index}", setup.preamble(f"* {name}, segment {index}") + options + deck, minutes)
