@@ -77,3 +77,12 @@ Sample switch for 1 MS/s
 Clock buffer leakage
    The first clock buffer had 6/12 um output stages and leaked 98 nA at ff 1.32 V 85 C with the
    strobe low. Every stage was halved, which gave 56 nA with edges still under 1 ns at ss.
+
+Wrong codes on the ramp at ff and sf (open)
+   The ramp at ff 1.32 V 85 C gave 3 code errors and 5 sequence faults, and at sf 1.32 V 85 C 2 and
+   1. The held voltage was within 0.1 mV of the input and the kick under 2 mV (0.05 LSB), so the
+   thresholds did not move. The wrong codes were 6 and 7 for inputs whose code is 3 or 4, which
+   the multiplexer encoder gives when latches 5 to 7 hold a 1 with latch 4 at 0 or 1. Such a
+   latch kept its 1 for up to four conversions of 1.5 LSB and more of overdrive, most of them early
+   in a segment, after the operating point. A latch that is not overwritten at fast process and
+   hot is suspected. Not fixed yet, and listed as open.

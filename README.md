@@ -1,0 +1,165 @@
+# TIQ flash converter
+
+A 4-bit, 100 kS/s flash ADC for IHP SG13G2 that averages a few microwatts from 1.2 V. It is the
+always-on analog watchdog of a microcontroller: it converts a sensor or a divided rail while the core
+sleeps. Its fifteen comparators are threshold-inverter quantizers (TIQ). Each threshold is the
+switching voltage of a ratioed inverter, set by the widths and lengths of its two devices, so the
+converter has no resistor ladder and no reference. Every inverter of the bank is gated by the strobe
+and draws current only during 50 ns of each 10 us conversion. All devices are sg13_lv.
+
+```
+            smp ─┐                           stb ─┐
+                 ▼                                 ▼
+           ┌───────────┐ smp_t, smp_c     ┌──────────────┐ en, en_b
+           │ tiq_clkbuf│─────────┐        │  (tiq_clkbuf)│────────────┬──────────────┐
+           └───────────┘         ▼        └──────────────┘            ▼              ▼
+vin ──────────────────────► ┌──────────┐ vh ┌──────────────────┐ t1..t15  ┌──────────────┐ q1..q15  ┌─────────────┐
+                            │tiq_sample│───►│ tiq_array        │ tb1..tb15│ 15 x         │ qb1..qb15│ tiq_encoder │──► b3..b0
+                            │ TG + CMIM│    │ 15 TIQ channels  │─────────►│ tiq_latch    │─────────►│ 2:1 TG muxes│
+                            └──────────┘    │ + 2 end dummies  │          └──────────────┘          └─────────────┘
+                                            └──────────────────┘
+```
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the
+device. `spice/tiq_adc.sp` only wires them and carries the estimated wire loads on vh, en and en_b
+(the kit's `cparasitic`) until the array is drawn.
+
+| Block | Contents |
+|---|---|
+| tiq_clkbuf | inverter chains for the sample switch (smp_t, smp_c) and for the strobe (en for footers and latches, en_b for headers) |
+| tiq_sample | 8/16 um transmission gate with half-size dummies on vh, 10 pF cap_cmim hold capacitor |
+| tiq_array | fifteen channels and a dummy at each end. A channel is a ratioed first inverter with drain-side gating, an unratioed second inverter and a two-inverter gain booster, all gated |
+| tiq_latch | strobed cross-coupled latch, written through nMOS stacks on en while the strobe is high |
+| tiq_encoder | thermometer to binary by 2:1 transmission-gate multiplexers, buffered outputs |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vin | in | analog input, 0.2 V to 1.0 V range of thresholds |
+| smp | in | high to track, falls to hold (t0) |
+| stb | in | strobe, high from t0 + 50 ns to t0 + 100 ns |
+| b3..b0 | out | binary code, stable from the fall of stb to the next strobe |
+| vdd, vss | supply | 1.08 V to 1.32 V |
+
+## Timing
+
+One conversion takes one period of the sample clock, 10 us at 100 kS/s. The times are those of a
+20 MHz sequencer clock.
+
+| Phase | Start | Length | Action |
+|---|---|---|---|
+| track | smp rises | rest of the period | the switch follows vin onto the hold capacitor |
+| hold | smp falls (t0) | 50 ns | the switch opens and vh settles |
+| strobe | stb rises (t0 + 50 ns) | 50 ns | the array is enabled and the latches are transparent; the code must be valid 40 ns after the edge |
+| latch | stb falls (t0 + 100 ns) | to the next strobe | the latches hold and the array draws only leakage |
+| capture | t0 + 150 ns | one clock | the code is registered and smp rises again |
+
+## Results
+
+All figures below are from the schematic (no layout is extracted yet), from the run of
+`bash .ci/run` on commit "List the ramp's misses at ff and sf as open", in a fresh clone on an
+8-core machine. That run of `signoff run signoff/tiq_adc.toml` ended in `SIGNOFF OPEN`: every row
+built so far is met except the ramp's sequence faults and code errors at ff and sf, and the open
+items are listed in `signoff/pending`. It took 17 minutes.
+
+| Figure | Limit | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | sf 1.32 V 85 C | fs 1.08 V 85 C |
+|---|---|---|---|---|---|---|
+| lowest threshold (V) | at least 0.2 | 0.401 | 0.396 | 0.415 | 0.452 | 0.330 |
+| highest threshold (V) | at most 1.0 | 0.756 | 0.610 | 0.919 | 0.914 | 0.670 |
+| span T15 - T1 (V) | at least 0.25 at tt, 0.1 elsewhere | 0.355 | 0.214 | 0.503 | 0.463 | 0.340 |
+| LSB (mV) | | 25.4 | 15.3 | 36.0 | 33.0 | 24.3 |
+| largest \|DNL\|, endpoint fit (LSB) | at most 0.75 | 0.025 | 0.047 | 0.040 | 0.047 | 0.050 |
+| missing codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| ramp code errors | 0 at tt (the project's row: every corner) | 0 | 0 | **3** | **2** | 0 |
+| ramp sequence faults | 0 | 0 | 0 | **5** | **1** | 0 |
+| average power at 100 kS/s (uW) | at most 10 at tt | 0.527 | 0.225 | 1.41 | 0.906 | 0.406 |
+| charge per conversion (pC) | | 4.39 | 2.08 | 10.7 | 6.86 | 3.76 |
+| decision time, 0.25 LSB overdrive (ns) | at most 40 at ss | 13.0 | 28.6 | 5.96 | 8.35 | 14.4 |
+| decision cases wrong at the strobe's fall | 0 (the project's row) | 0 | 0 | 0 | 0 | 0 |
+| kick on vh, decision bench (mV) | | 3.33 | 2.14 | 4.79 | 3.94 | 2.82 |
+| supply current, strobe low (uA) | at most 1 at ff | 0.011 | 0.0014 | 0.310 | 0.092 | 0.046 |
+| transition noise, estimate (LSB rms) | at most 0.1 | 0.0023 | 0.0030 | 0.0020 | 0.0021 | 0.0028 |
+
+Over 20 mismatch seeds the bank was monotonic at tt and at ss 1.08 V -40 C, and its largest
+\|DNL\| was 0.27 LSB at tt (the limit is 0.75 LSB). The kick on vh is larger than the plan's budget
+of 0.1 LSB at tt and ff (0.13 LSB), which no row judges. The planted fault (channels 7 and 8
+exchanged) was caught by the monotonic row.
+
+The code sequence of the ramp at typical, from a run of `signoff sim signoff/tiq_adc.toml ramp
+--corner tt_1p20V_27C` on the same circuit:
+
+![ramp codes](doc/ramp_codes.png)
+
+CPU time of each bench at typical, from single runs of `signoff sim` on this machine: bank 16 s,
+noise 37 s, idle 58 s, decision 4.1 min, ramp 7.0 min. The ramp at ss took 19.7 CPU-minutes,
+because 13 of its segments stopped and ran again.
+
+## Use
+
+On a fresh machine of this project's kind (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with venv):
+
+```
+make        # converts the 128-conversion ramp at typical and plots the code sequence into build/
+make test   # what CI runs: the unit tests, then signoff on each configuration in signoff/
+```
+
+`make` needs numpy and matplotlib (`pip install -r requirements.txt`). `.ci/run` makes a venv with
+them and calls `make test`.
+
+Sign-off needs the `signoff` command, which is installed on the project's machines and is not part of
+this repository. `signoff run signoff/tiq_adc.toml` simulates every bench at its corners and holds
+each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. A run whose failed
+items are all listed in `signoff/pending` ends in `SIGNOFF OPEN`, and `make test` prints that list
+before it starts.
+
+## Benches
+
+The benches are plain ngspice decks in `benches/` and Python command benches in `tiqadc/`, which
+write their own decks around the corner's header and the blocks' netlists. Every bench drives vin
+through 1 kohm into 1 pF of pin capacitance, drives smp and stb from sources with 1 ns edges through
+kit buffers (sg13g2_buf_1), loads b0 to b3 with kit flip-flops (sg13g2_dfrbpq_1) and runs the kit
+cells from their own supply. A deck also runs by hand (`ngspice -b benches/bank.sp` beside the kit's
+`.spiceinit`, with `PDK=ihp-sg13g2`), and `python3 -m tiqadc.bench_ramp` runs the ramp at typical.
+
+| Bench | Circuit | Figures |
+|---|---|---|
+| bank | clkbuf, array and fifteen latches, strobe held on, DC sweep of vin in 0.5 mV steps | thr_first_v, thr_last_v, span_v, dnl_max_lsb, missing_codes |
+| ramp | whole converter, DC thresholds first, then 128 conversions over a staircase from 1.5 LSB below T1 to 1.5 LSB above T15 | code_errors, sequence_faults, power_uw, charge_pc, kick_mv |
+| decision | whole converter, each threshold at 0.25 LSB on either side, each case after a conversion at the other end of the range | t_valid_ns, wrong_codes, kick_mv |
+| idle | whole converter, two conversions, then 30 us tracking and 30 us holding with the strobe low, at 10%, 50% and 90% of vdd | i_idle_ua |
+| noise | bank at each channel's bias, where the first inverter's output equals the second inverter's trip level, .noise from 1 kHz to 10 MHz divided by the stage's gain, plus kT/C of the hold capacitor | noise_lsb |
+
+A threshold is the vin at which tk crosses vdd/2. One LSB is (T15 - T1)/14 at that corner and seed.
+thr_first_v and thr_last_v are the lowest and the highest threshold. A code error is a judged
+conversion (input at least 0.25 LSB from every threshold) whose code differs from the one that the
+bench's own DC thresholds give. The code is valid once b0 to b3 equal that code, each within 10% of
+its rail, until the strobe falls. A code still wrong at the strobe's fall counts in wrong_codes and
+sets t_valid_ns to the whole strobe. The ramp and decision benches run their conversions in segments
+of at most 16 (ramp) or 10 (decision), each after two warm-up conversions that are not judged,
+because the operating point leaves the latches metastable. Power is averaged over the judged
+conversions. noise is an estimate from .noise, since ngspice has no periodic noise analysis.
+
+The DC and noise benches run at reltol=1e-4, the converter's transients at ngspice's default of
+1e-3 with a 1 us step limit. ngspice now and then stops a converter transient with "timestep too
+small" at a strobe edge, in a place that moves with any change of tolerance or timing. Such a
+segment is run again with gear integration and at other tolerances, up to five runs in all, and the
+bench prints how many extra runs it needed (extra_runs). A fifth stop fails the bench. The idle deck
+runs with gear integration, because the trapezoidal rule stopped it at sf 1.32 V 85 C.
+
+The project's configuration adds three rows to the specification's: the ramp's code errors, the
+decision's wrong codes and the idle current, each at every corner.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/ | the blocks and the top level |
+| benches/ | the bank, idle and noise decks |
+| tiqadc/ | measurement code, command benches and the ramp plot |
+| signoff/ | the configuration, the specification's limits and the pending list |
+| tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
+| doc/ | the design review table and the design failures |
