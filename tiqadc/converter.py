@@ -121,7 +121,7 @@ def bench(schedule, saves, data_file):
 def simulate(setup, name, segments, saves, minutes):
     """Run each segment of judged levels as its own transient, several at once.
 
-    Returns the schedule and data of each segment, and how many segments ran a second time.
+    Returns the schedule and data of each segment, and how many runs the stopped segments added.
     """
 
     def one(index):
