@@ -43,14 +43,28 @@ xflop1 q1 clk b1 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 xflop2 q2 clk b2 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 xflop3 q3 clk b3 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 
-* the default trapezoidal rule stopped this transient at a strobe edge at sf 1.32 V 85 C
-.option method=gear
 .tran 1n 240u 0 1u
 
 * the last 25 us of each 30 us window, after the edges have settled
 .control
-save vdd#branch
+save vdd#branch v(vdd) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7)
++ v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14) v(xdut.q15)
 run
+
+* a failed operating point leaves the latches at mid-supply, so each must sit on a rail
+* after the two conversions of every level
+let unsettled_latches = 0
+foreach when 49u 129u 209u
+  meas tran supply find v(vdd) at=$when
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran stored find v(xdut.q$k) at=$when
+    if stored > 0.1 * supply
+      if stored < 0.9 * supply
+        let unsettled_latches = unsettled_latches + 1
+      end
+    end
+  end
+end
 meas tran low_track avg vdd#branch from=25u to=50u
 meas tran low_hold avg vdd#branch from=55u to=80u
 meas tran mid_track avg vdd#branch from=105u to=130u
@@ -81,5 +95,6 @@ if i_high_hold_ua > i_idle_ua
 end
 print i_low_track_ua i_low_hold_ua i_mid_track_ua i_mid_hold_ua i_high_track_ua i_high_hold_ua
 print i_idle_ua
+print unsettled_latches
 .endc
 .end

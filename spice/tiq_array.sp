@@ -12,21 +12,25 @@ xpg o1 en_b dp vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ lowest pmos vt, passes o1 nea
 xng o1 en dn vss sg13_lv_nmos w=1u l=0.3u ng=1 $ lower vt than minimum length at ss
 xnm dn vh vss vss sg13_lv_nmos w={wn} l={lenn} ng={ngn}
 
+* hold of o1 while the strobe is low
+* A tri-state inverter from t closes a loop through the next three stages, so every node of
+* the channel stays at the answer that its latch stored, and at the next rise only the write
+* input that agrees with the latch is active. Minimum size, because o1 sets the decision time.
+xkp kp t vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xkpg o1 en kp vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xkng o1 en_b kn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xkn kn t vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
 * second inverter, unratioed
-xh2 s2p en_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xp2 o2 o1 s2p vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ minimum length, least load on o1
-xn2 o2 o1 s2n vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ trip near vdd/2 with xp2
-xf2 s2n en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Not gated: o1 sits at a rail while the strobe is low, so no current flows.
+xp2 o2 o1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ minimum length, least load on o1
+xn2 o2 o1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ trip near vdd/2 with xp2
 
 * gain booster
-xh3 s3p en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the switched device
-xp3 tb o2 s3p vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xn3 tb o2 s3n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xf3 s3n en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ twice the switched device
-xh4 s4p en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xp4 t tb s4p vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ latch write gate and wire, about 5 fF
-xn4 t tb s4n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xf4 s4n en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp3 tb o2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xn3 tb o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xp4 t tb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ latch write gate, wire and keeper, about 6 fF
+xn4 t tb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends
 
 * end dummy

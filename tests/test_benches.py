@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -156,8 +157,9 @@ def test_a_failed_simulation_fails_the_bench(tmp_path, monkeypatch):
 # segments run again after a simulator stop
 
 class FakeSetup:
-    def __init__(self, folder, failures):
+    def __init__(self, folder, failures, latch_level=0.0, log=""):
         self.folder, self.failures, self.decks = folder, list(failures), []
+        self.vdd, self.latch_level, self.log = 1.2, latch_level, log
 
     def preamble(self, title):
         return title + "\n"
@@ -166,7 +168,23 @@ class FakeSetup:
         self.decks.append(deck)
         if self.failures:
             raise SimulationError(self.failures.pop(0))
-        (self.folder / f"{name}.txt").write_text(" time v(vin)\n 0 0.1\n 1e-3 0.1\n")
+        header = " ".join(["time", "v(vin)", *converter.LATCHES])
+        rows = [" ".join([f"{time:g}", "0.1", *[f"{self.latch_level:g}"] * len(converter.LATCHES)])
+                for time in (0.0, 1e-3)]
+        (self.folder / f"{name}.txt").write_text("\n".join([header, *rows]) + "\n")
+        return self.log
+
+
+def reltol(options):
+    return float(re.search(r"reltol=([0-9.e-]+)", options).group(1))
+
+
+def test_retries_never_loosen_the_tolerance():
+    tolerances = [reltol(options) for options in converter.RETRY_OPTIONS]
+    assert tolerances[0] <= 1e-4
+    assert all(later <= earlier for earlier, later in zip(tolerances, tolerances[1:]))
+    settings = [(reltol(options), "gear" in options) for options in converter.RETRY_OPTIONS]
+    assert len(set(settings)) == len(settings)
 
 
 def test_a_stopped_segment_runs_again_with_gear(tmp_path):
@@ -181,8 +199,8 @@ def test_a_segment_runs_a_third_time_with_a_tighter_tolerance(tmp_path):
     setup = FakeSetup(tmp_path, ["Timestep too small"] * 2)
     runs, again = converter.simulate(setup, "ramp", [[0.5]], ["v(vin)"], 1)
     assert again == 2
-    assert ".option reltol=1e-3" in setup.decks[0]
-    assert ".option reltol=1e-4" in setup.decks[2]
+    assert ".option reltol=1e-4\n" in setup.decks[0]
+    assert reltol(setup.decks[2].split(".option", 1)[1]) < 1e-4
 
 
 def test_a_segment_that_stops_at_every_setting_fails(tmp_path):
@@ -201,3 +219,35 @@ def test_other_simulator_errors_are_not_retried(tmp_path):
 def test_a_clean_run_is_not_counted(tmp_path):
     runs, again = converter.simulate(FakeSetup(tmp_path, []), "ramp", [[0.5], [0.6]], ["v(vin)"], 1)
     assert again == 0 and len(runs) == 2
+
+
+def test_latches_at_mid_supply_after_the_warm_up_fail(tmp_path):
+    with pytest.raises(SimulationError, match="off their rails"):
+        converter.simulate(FakeSetup(tmp_path, [], latch_level=0.6), "ramp", [[0.5]], ["v(vin)"], 1)
+
+
+def test_a_fallback_operating_point_is_reported(tmp_path, capsys):
+    log = "Warning: source stepping failed\nNote: Transient op started\n"
+    converter.simulate(FakeSetup(tmp_path, [], latch_level=1.2, log=log), "ramp", [[0.5]], ["v(vin)"], 1)
+    assert "ramp0: transient operating point, every latch on a rail" in capsys.readouterr().out
+
+
+def test_a_gap_delays_the_later_conversions_only():
+    schedule = converter.Schedule.warmed([0.1, 0.5, 0.1], gaps={1: 1e-3})
+    start = schedule.warm_up
+    assert schedule.hold(start + 1) - schedule.hold(start) == pytest.approx(1e-3 + converter.PERIOD)
+    assert schedule.hold(start + 2) - schedule.hold(start + 1) == pytest.approx(converter.PERIOD)
+    assert schedule.hold(start) == pytest.approx(converter.FIRST_HOLD + start * converter.PERIOD)
+
+
+def test_strobe_source_pulses_once_per_conversion():
+    schedule = converter.Schedule.warmed([0.1, 0.5], gaps={1: 1e-3})
+    words = [float(word) for word in schedule.pulses_pwl(0, 1, converter.HOLD_TO_STROBE, converter.STROBE).split()]
+    times, levels = np.array(words[0::2]), np.array(words[1::2])
+    assert np.all(np.diff(times) > 0)
+    for index in range(len(schedule.levels)):
+        middle = schedule.strobe_rise(index) + converter.STROBE / 2
+        assert np.interp(middle, times, levels) == 1
+        assert np.interp(schedule.strobe_rise(index) - 10e-9, times, levels) == 0
+        assert np.interp(schedule.strobe_fall(index) + 10e-9, times, levels) == 0
+    assert np.interp(schedule.hold(schedule.warm_up + 1) - 0.5e-3, times, levels) == 0

@@ -400,3 +400,83 @@ def test_input_noise_bad_input():
         measure.input_noise(1e-3, 20.0, 2e-12, -300.0, 0.026)
     with pytest.raises(MeasureError):
         measure.input_noise(1e-3, 20.0, 2e-12, 27.0, 0.0)
+
+
+# held error
+
+def test_held_error_is_the_largest_difference_in_lsb():
+    assert measure.held_error([0.40, 0.60], [0.401, 0.596], 0.02) == pytest.approx(0.2)
+    assert measure.held_error([0.60, 0.40], [0.596, 0.401], 0.02) == pytest.approx(0.2)
+
+
+def test_held_error_takes_the_sign_away():
+    assert measure.held_error([0.5], [0.49], 0.025) == pytest.approx(0.4)
+
+
+def test_held_error_needs_matching_inputs():
+    with pytest.raises(MeasureError):
+        measure.held_error([0.4, 0.5], [0.4], 0.02)
+    with pytest.raises(MeasureError):
+        measure.held_error([0.4], [float("nan")], 0.02)
+    with pytest.raises(MeasureError):
+        measure.held_error([0.4], [0.4], 0.0)
+
+
+# latch moves
+
+def _latch(levels, times):
+    return np.interp(STROBE_TIME, times, levels)
+
+
+STROBE_TIME = np.linspace(0.0, 200e-9, 2001)
+RISE, FALL = 50e-9, 100e-9
+
+
+def test_a_latch_that_stays_does_not_move():
+    high = np.full(STROBE_TIME.size, 1.2)
+    low = np.zeros(STROBE_TIME.size)
+    assert measure.latch_moves(STROBE_TIME, [high, low], RISE, FALL, 1.2) == 0
+
+
+def test_a_latch_that_changes_its_answer_is_not_a_move():
+    rising = _latch([0.0, 0.0, 1.2, 1.2], [0.0, 60e-9, 62e-9, 200e-9])
+    falling = _latch([1.2, 1.2, 0.0, 0.0], [0.0, 60e-9, 62e-9, 200e-9])
+    assert measure.latch_moves(STROBE_TIME, [rising, falling], RISE, FALL, 1.2) == 0
+
+
+def test_a_glitch_inside_the_strobe_is_a_move():
+    glitch = _latch([0.0, 0.0, 1.2, 1.2, 0.0, 0.0], [0.0, 55e-9, 56e-9, 60e-9, 61e-9, 200e-9])
+    dip = _latch([1.2, 1.2, 0.5, 1.2, 1.2], [0.0, 70e-9, 72e-9, 74e-9, 200e-9])
+    small = _latch([1.2, 1.2, 0.7, 1.2, 1.2], [0.0, 70e-9, 72e-9, 74e-9, 200e-9])
+    assert measure.latch_moves(STROBE_TIME, [glitch], RISE, FALL, 1.2) == 1
+    assert measure.latch_moves(STROBE_TIME, [dip, small], RISE, FALL, 1.2) == 1
+    assert measure.latch_moves(STROBE_TIME, [small, dip], RISE, FALL, 1.2) == 1
+
+
+def test_a_glitch_outside_the_strobe_is_not_counted():
+    early = _latch([0.0, 0.0, 1.2, 0.0, 0.0], [0.0, 20e-9, 21e-9, 22e-9, 200e-9])
+    assert measure.latch_moves(STROBE_TIME, [early], RISE, FALL, 1.2) == 0
+
+
+def test_a_latch_left_at_mid_supply_is_a_move():
+    unresolved = _latch([0.0, 0.0, 0.6, 0.6], [0.0, 60e-9, 62e-9, 200e-9])
+    assert measure.latch_moves(STROBE_TIME, [unresolved], RISE, FALL, 1.2) == 1
+
+
+def test_latch_moves_refuses_bad_input():
+    flat = np.zeros(STROBE_TIME.size)
+    with pytest.raises(MeasureError):
+        measure.latch_moves(STROBE_TIME, [], RISE, FALL, 1.2)
+    with pytest.raises(MeasureError):
+        measure.latch_moves(STROBE_TIME, [flat[:-1]], RISE, FALL, 1.2)
+    with pytest.raises(MeasureError):
+        measure.latch_moves(STROBE_TIME, [flat], FALL, RISE, 1.2)
+    with pytest.raises(MeasureError):
+        measure.latch_moves(STROBE_TIME, [flat], RISE, 195e-9, 1.2)
+
+
+def test_rail_reads_both_rails_and_nothing_between():
+    assert measure.rail(1.15, 1.2) == 1
+    assert measure.rail(0.05, 1.2) == 0
+    assert measure.rail(0.6, 1.2) is None
+    assert measure.rail(1.0, 1.2) is None

@@ -8,6 +8,9 @@ from .spicerun import Setup
 OVERDRIVE_LSB = 0.25
 FAR_LSB = 1.5
 CASES_PER_RUN = 5
+# strobe low this long before each case of the idle runs
+IDLE = 1e-3
+IDLE_CHANNELS = [1, 8, 15]
 
 
 def cases(thresholds):
@@ -21,20 +24,37 @@ def cases(thresholds):
     return found
 
 
+def idle_cases(thresholds):
+    """Cases that follow a long wait with the strobe low, one run from each end of the range."""
+    every = cases(thresholds)
+    return [[case for case in every if case[2] in IDLE_CHANNELS and case[3] == side] for side in ("above", "below")]
+
+
 def main():
     setup = Setup("decision")
     thresholds = converter.dc_thresholds(setup)
-    plan = cases(thresholds)
-    groups = converter.segments(plan, CASES_PER_RUN)
+    lsb = measure.lsb(thresholds)
+    groups = converter.segments(cases(thresholds), CASES_PER_RUN)
+    waits = idle_cases(thresholds)
     saves = ["v(vin)", "v(xdut.vh)", "v(stb)", "v(b0)", "v(b1)", "v(b2)", "v(b3)"]
-    levels = [[level for far, judged, _, _ in group for level in (far, judged)] for group in groups]
-    runs, again = converter.simulate(setup, "decision", levels, saves, 45)
+    levels = [[level for far, judged, _, _ in group for level in (far, judged)] for group in groups + waits]
+    gaps = {len(groups) + run: {2 * number + 1: IDLE for number in range(len(group))}
+            for run, group in enumerate(waits)}
+    runs, again = converter.simulate(setup, "decision", levels, saves, 45, gaps)
 
-    worst, wrong, skipped, kicks = 0.0, 0, 0, []
-    report = ["channel side vin_v expected t_valid_ns wrong kick_mv"]
-    for group, (schedule, data) in zip(groups, runs):
+    worst, wrong, skipped, moves = 0.0, 0, 0, 0
+    kicks, held, decided = [], [], []
+    report = ["channel side idle_ms vin_v expected t_valid_ns wrong kick_mv held_error_lsb"]
+    for run, (group, (schedule, data)) in enumerate(zip(groups + waits, runs)):
         time, vh, strobe = data["time"], data["v(xdut.vh)"], data["v(stb)"]
         bits = [data[f"v({name})"] for name in converter.BITS]
+        latches = [data[node] for node in converter.LATCHES]
+        idle_ms = IDLE * 1e3 if run >= len(groups) else 0.0
+        for index in schedule.judged:
+            period = (time >= schedule.hold(index)) & (time < schedule.hold(index + 1))
+            rise = measure.crossing(time[period], strobe[period], setup.vdd / 2)
+            fall = measure.crossing(time[period], -strobe[period], -setup.vdd / 2)
+            moves += measure.latch_moves(time, latches, rise, fall, setup.vdd)
         for number, (_, level, channel, side) in enumerate(group):
             index = schedule.warm_up + 2 * number + 1
             period = (time >= schedule.hold(index)) & (time < schedule.hold(index + 1))
@@ -42,17 +62,22 @@ def main():
             fall = measure.crossing(time[period], -strobe[period], -setup.vdd / 2)
             before = converter.at(time, vh, schedule.strobe_rise(index) - 1e-9)
             after = converter.at(time, vh, fall)
+            sampled = converter.at(time, data["v(vin)"], schedule.hold(index))
             kicks.append((before, after))
+            held.append(sampled)
+            decided.append(after)
+            error = abs(after - sampled) / lsb
             if not measure.judged(level, thresholds, OVERDRIVE_LSB):
                 skipped += 1
-                report.append(f"{channel} {side} {level:.6f} - skipped")
+                report.append(f"{channel} {side} {idle_ms:g} {level:.6f} - skipped")
                 continue
             expected = measure.ideal_code(level, thresholds)
             window = (time >= rise - 5e-9) & (time <= fall + 5e-9)
             t_valid, is_wrong = measure.t_valid(time[window], [bit[window] for bit in bits], rise, fall, expected, setup.vdd)
             worst = max(worst, t_valid)
             wrong += is_wrong
-            report.append(f"{channel} {side} {level:.6f} {expected} {t_valid:.3f} {int(is_wrong)} {(after - before) * 1e3:.3f}")
+            report.append(f"{channel} {side} {idle_ms:g} {level:.6f} {expected} {t_valid:.3f} {int(is_wrong)} "
+                          f"{(after - before) * 1e3:.3f} {error:.4f}")
     (setup.folder / "cases.txt").write_text("\n".join(report) + "\n")
 
     for k, level in enumerate(thresholds, 1):
@@ -61,6 +86,8 @@ def main():
     print(f"wrong_codes = {wrong}")
     print(f"skipped_cases = {skipped}")
     print(f"kick_mv = {measure.kick([b for b, _ in kicks], [a for _, a in kicks]) * 1e3:.4f}")
+    print(f"held_error_lsb = {measure.held_error(held, decided, lsb):.4f}")
+    print(f"latch_moves = {moves}")
     print(f"extra_runs = {again}")
 
 

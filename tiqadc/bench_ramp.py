@@ -23,10 +23,12 @@ def main():
     saves = ["v(vin)", "v(xdut.vh)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "vdd#branch"]
     runs, again = converter.simulate(setup, "ramp", converter.segments(ramp_levels(thresholds)), saves, 45)
 
-    inputs, codes, before, after, energy = [], [], [], [], 0.0
+    inputs, codes, before, after, energy, moves = [], [], [], [], 0.0, 0
     for schedule, data in runs:
         time, vh = data["time"], data["v(xdut.vh)"]
+        latches = [data[node] for node in converter.LATCHES]
         for index in schedule.judged:
+            moves += measure.latch_moves(time, latches, schedule.strobe_rise(index), schedule.strobe_fall(index), setup.vdd)
             inputs.append(converter.at(time, data["v(vin)"], schedule.hold(index)))
             codes.append(converter.registered_code(data, schedule, index, setup.vdd))
             before.append(converter.at(time, vh, schedule.strobe_rise(index) - 1e-9))
@@ -50,6 +52,7 @@ def main():
     print(f"power_uw = {power * 1e6:.4f}")
     print(f"charge_pc = {power / setup.vdd * converter.PERIOD * 1e12:.4f}")
     print(f"kick_mv = {measure.kick(before, after) * 1e3:.4f}")
+    print(f"latch_moves = {moves}")
     print(f"extra_runs = {again}")
 
 

@@ -28,36 +28,45 @@ WARM_UP = 2
 TAIL = 0.5e-6
 # conversions of one ngspice run, each with its own warm-up
 SEGMENT = 16
-# The converter's transients run at ngspice's default tolerance, which halves their CPU time
-# against the 1e-4 of the DC and noise benches. A stopped segment runs again with gear
-# integration and with other tolerances.
-RETRY_OPTIONS = [".option reltol=1e-3\n", ".option reltol=1e-3 method=gear\n", ".option reltol=1e-4\n",
-                 ".option reltol=1e-4 method=gear\n", ".option reltol=3e-4\n"]
+# At reltol=1e-3 a kit flip-flop changed state with its clock low at ff, so the converter's
+# transients run at 1e-4. A stopped segment runs again with gear integration or tighter,
+# never looser.
+RETRY_OPTIONS = [".option reltol=1e-4\n", ".option reltol=1e-4 method=gear\n", ".option reltol=5e-5\n",
+                 ".option reltol=5e-5 method=gear\n", ".option reltol=2e-5 method=gear\n"]
 # ngspice runs at once in a command bench
 JOBS = int(os.environ.get("TIQ_JOBS", "4"))
 
+FALLBACK = re.compile(r"(?i)transient op started|source stepping failed")
+
 BITS = ["b0", "b1", "b2", "b3"]
 REGISTERED = ["q0", "q1", "q2", "q3"]
+LATCHES = [f"v(xdut.q{k})" for k in range(1, measure.CHANNELS + 1)]
 
 
 @dataclasses.dataclass
 class Schedule:
-    """One input level for each conversion. The first warm_up conversions are not judged."""
+    """One input level for each conversion. The first warm_up conversions are not judged.
+
+    gaps adds time with the strobe low before the hold of the conversion that it names.
+    """
 
     levels: list
     period: float = PERIOD
     warm_up: int = 0
+    gaps: dict = dataclasses.field(default_factory=dict)
 
     @classmethod
-    def warmed(cls, judged, period=PERIOD):
-        return cls([judged[0]] * WARM_UP + list(judged), period, WARM_UP)
+    def warmed(cls, judged, period=PERIOD, gaps=None):
+        gaps = {WARM_UP + index: length for index, length in (gaps or {}).items()}
+        return cls([judged[0]] * WARM_UP + list(judged), period, WARM_UP, gaps)
 
     @property
     def judged(self):
         return range(self.warm_up, len(self.levels))
 
     def hold(self, index):
-        return FIRST_HOLD + index * self.period
+        waited = sum(length for gap, length in self.gaps.items() if gap <= index)
+        return FIRST_HOLD + index * self.period + waited
 
     def strobe_rise(self, index):
         return self.hold(index) + HOLD_TO_STROBE
@@ -77,13 +86,24 @@ class Schedule:
         for index in range(1, len(self.levels)):
             start = self.hold(index - 1) + INPUT_STEP_DELAY
             points += [(start, self.levels[index - 1]), (start + INPUT_EDGE, self.levels[index])]
-        return " ".join(f"{time:.12g} {level:.6f}" for time, level in points)
+        return _pwl(points)
+
+    def pulses_pwl(self, idle, active, start, width):
+        """A pulse from each conversion's hold plus start, width long between the edges' middles."""
+        points = [(0.0, idle)]
+        for index in range(len(self.levels)):
+            begin = self.hold(index) + start
+            points += [(begin, idle), (begin + EDGE, active), (begin + width, active), (begin + width + EDGE, idle)]
+        return _pwl(points)
+
+
+def _pwl(points):
+    return " ".join(f"{time:.12g} {level:.6f}" for time, level in points)
 
 
 def bench(schedule, saves, data_file):
     """The stimulus, loads and analysis around xdut. Kit cells run from their own supply."""
     period = schedule.period
-    low_smp = CAPTURE - 2 * EDGE
     lines = [
         "vdd vdd 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",
@@ -92,9 +112,9 @@ def bench(schedule, saves, data_file):
         f"rsrc vsrc vin {SOURCE_RESISTANCE}",
         f"cpin vin 0 {PIN_CAPACITANCE}",
         "",
-        f"vsmp smp_in 0 PULSE({{vdd}} 0 {schedule.hold(0):.12g} {EDGE:g} {EDGE:g} {low_smp:.12g} {period:.12g})",
-        f"vstb stb_in 0 PULSE(0 {{vdd}} {schedule.strobe_rise(0):.12g} {EDGE:g} {EDGE:g} {STROBE - EDGE:.12g} {period:.12g})",
-        f"vclk clk_in 0 PULSE(0 {{vdd}} {schedule.capture(0):.12g} {EDGE:g} {EDGE:g} {period / 2:.12g} {period:.12g})",
+        "vsmp smp_in 0 PWL(" + _levels(schedule.pulses_pwl(1, 0, 0.0, CAPTURE - EDGE)) + ")",
+        "vstb stb_in 0 PWL(" + _levels(schedule.pulses_pwl(0, 1, HOLD_TO_STROBE, STROBE)) + ")",
+        "vclk clk_in 0 PWL(" + _levels(schedule.pulses_pwl(0, 1, CAPTURE, period / 2)) + ")",
         "xbuf_smp smp smp_in vdd_bench 0 sg13g2_buf_1",
         "xbuf_stb stb stb_in vdd_bench 0 sg13g2_buf_1",
         "xbuf_clk clk clk_in vdd_bench 0 sg13g2_buf_1",
@@ -118,30 +138,57 @@ def bench(schedule, saves, data_file):
     return "\n".join(lines)
 
 
-def simulate(setup, name, segments, saves, minutes):
+def _levels(pwl):
+    """A pwl of 0 and 1 scaled to the supply."""
+    words = pwl.split()
+    return " ".join(word if index % 2 == 0 or float(word) == 0 else "{vdd}" for index, word in enumerate(words))
+
+
+def simulate(setup, name, segments, saves, minutes, gaps=None):
     """Run each segment of judged levels as its own transient, several at once.
 
     Returns the schedule and data of each segment, and how many runs the stopped segments added.
+    A segment whose latches are not all on a rail before its first judged strobe fails.
     """
+    saves = list(saves) + [node for node in LATCHES if node not in saves]
 
     def one(index):
-        schedule = Schedule.warmed(segments[index])
+        schedule = Schedule.warmed(segments[index], gaps=(gaps or {}).get(index))
         data_file = f"{name}{index}.txt"
         deck = bench(schedule, saves, data_file)
         # ngspice now and then stops with 'timestep too small' just after a strobe edge, in a state
         # that a change of integration method or tolerance avoids. A fifth stop fails the bench.
         for again, options in enumerate(RETRY_OPTIONS):
             try:
-                setup.run(f"{name}{index}", setup.preamble(f"* {name}, segment {index}") + options + deck, minutes)
+                log = setup.run(f"{name}{index}", setup.preamble(f"* {name}, segment {index}") + options + deck, minutes)
                 break
             except SimulationError as error:
                 if again == len(RETRY_OPTIONS) - 1 or "timestep too small" not in str(error).lower():
                     raise
-        return schedule, measure.read_wrdata(setup.folder / data_file, ["time", *saves]), again
+        data = measure.read_wrdata(setup.folder / data_file, ["time", *saves])
+        return schedule, data, again, warm_up_note(f"{name}{index}", log, schedule, data, setup.vdd)
 
     with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
         runs = list(pool.map(one, range(len(segments))))
-    return [(schedule, data) for schedule, data, _ in runs], sum(again for _, _, again in runs)
+    for *_, note in runs:
+        print(note)
+    return [(schedule, data) for schedule, data, *_ in runs], sum(again for _, _, again, _ in runs)
+
+
+def warm_up_note(run, log, schedule, data, vdd):
+    """How the run started, once every latch is shown on a rail before the first judged strobe.
+
+    ngspice falls back to a transient operating point when gmin and source stepping fail, and
+    that point can leave the latches at mid-supply.
+    """
+    fallback = bool(FALLBACK.search(log))
+    when = schedule.strobe_rise(schedule.warm_up) - 1e-9
+    stored = [measure.rail(at(data["time"], data[node], when), vdd) for node in LATCHES]
+    off = [k for k, level in enumerate(stored, 1) if level is None]
+    if off:
+        raise SimulationError(f"{run}: latches {off} are off their rails before the first judged strobe")
+    start = "transient operating point" if fallback else "operating point"
+    return f"# {run}: {start}, every latch on a rail after {schedule.warm_up} warm-up conversions"
 
 
 def segments(levels, size=SEGMENT):

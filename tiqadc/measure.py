@@ -369,6 +369,57 @@ def kick(before, after):
     return float(np.max(np.abs(after - before)))
 
 
+def held_error(vin_at_hold, vh_at_decision, lsb_v):
+    """Largest |vh at the decision - vin at the sampling instant|, in LSB."""
+    held = _series("vin_at_hold", vin_at_hold)
+    decided = _series("vh_at_decision", vh_at_decision)
+    _same_length("vh_at_decision", decided, held)
+    lsb_v = _scalar("lsb_v", lsb_v, positive=True)
+    return float(np.max(np.abs(decided - held)) / lsb_v)
+
+
+def rail(value, vdd):
+    """1 or 0 for a voltage within the rail band of vdd or ground, None between."""
+    band = RAIL_BAND * vdd
+    if abs(value - vdd) <= band:
+        return 1
+    if abs(value) <= band:
+        return 0
+    return None
+
+
+def latch_moves(time, outputs, t_rise, t_fall, vdd, settle=10e-9):
+    """Latch outputs that cross mid-supply in a strobe whose answer equals the stored one.
+
+    The stored answer is read just before the rise and the new one settle after the fall. An
+    output that is off its rails at either instant counts as a move too.
+    """
+    time = _scale("time", time)
+    waves = [_series(f"output {k}", wave, 2) for k, wave in enumerate(outputs, 1)]
+    if not waves:
+        raise MeasureError("no latch outputs given")
+    for k, wave in enumerate(waves, 1):
+        _same_length(f"output {k}", wave, time)
+    t_rise = _scalar("t_rise", t_rise)
+    t_fall = _scalar("t_fall", t_fall)
+    vdd = _scalar("vdd", vdd, positive=True)
+    if t_fall <= t_rise:
+        raise MeasureError(f"strobe falls at {t_fall:g} s, not after its rise at {t_rise:g} s")
+    start, stop = t_rise - 1e-9, t_fall + settle
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("strobe window lies outside the simulated time")
+
+    moves = 0
+    for wave in waves:
+        grid, values = _window(time, wave, start, stop)
+        stored, answer = rail(values[0], vdd), rail(values[-1], vdd)
+        if stored is None or answer is None:
+            moves += 1
+        elif stored == answer and np.any((values > vdd / 2) != bool(stored)):
+            moves += 1
+    return moves
+
+
 def input_noise(onoise_rms, gain, c_hold, temp_c, lsb_v, gain_floor=10.0):
     """Input-referred rms noise in LSB from output noise, stage gain and the hold kT/C."""
     onoise = _scalar("onoise_rms", onoise_rms, positive=True)
