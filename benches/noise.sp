@@ -24,9 +24,6 @@ rsrc vsrc vh 1k
 cpin vh 0 1p
 
 xclkbuf smp stb smp_t smp_c en en_b vdd 0 tiq_clkbuf
-xwire_vh vh 0 cparasitic c=60f
-xwire_en en 0 cparasitic c=120f
-xwire_en_b en_b 0 cparasitic c=120f
 xarray vh en en_b
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by readers who had no part in it. They worked concrete
 cases through it, some by hand from the kit's model files and some in ngspice on stand-in circuits of
 their own. A second review of the plan, by reading alone, added the cases R1 to R3. The table keeps each
-fault that was shown, its fix, and the test or run of this project that covers it. "Pending" names a
+fault that was shown, its fix, and the test or run of this project that covers it. A third review,
+rows 18 to 25, came after the first cut: 18 to 21 from runs of the first cut at its corners and at
+crossings of the specification's ranges, 22 to 25 from reading the plan. "Pending" names a
 part that is not built yet. Its rule is written into that part's entry in ``signoff/pending``.
 
 .. list-table::
@@ -150,3 +152,62 @@ part that is not built yet. Its rule is written into that part's entry in ``sign
      - A clear restarts the outside-window count, so wake returns after count further results
        outside. A wake raised in the same cycle as a clear wins.
      - Pending with the logic.
+   * - 18
+     - At reltol=1e-3 the kit flip-flop of b2 changed state with its clock low, 56 ns after its hold,
+       in a ramp segment at ff 1.32 V 85 C (3 code errors, 5 sequence faults).
+     - serious
+     - Every converter transient runs at 1e-4 or tighter. A stopped segment runs again with gear
+       integration or a tighter tolerance, never a looser one.
+     - ``tests/test_benches.py`` (the retry list never loosens). ``ramp`` at ff and sf (rows
+       ``ramp``, ``ramp_code_errors``).
+   * - 19
+     - Gated nodes floated while the strobe was low. At the next rise both write stacks conducted and
+       a latch took a stale answer, rewritten about 5 ns later.
+     - serious
+     - A minimum-size tri-state keeper from t drives o1 while the strobe is low, and the second
+       inverter and booster are ungated, so every node of a channel stays at its stored answer. The
+       latch opens its write stacks about 4 ns after the rise, after the charge that the input
+       device's drain shares with o1 has passed.
+     - ``decision`` with cases after 1 ms with the strobe low (channels 1, 8 and 15 from each end)
+       and ``latch_moves`` in ``decision`` and ``ramp`` (rows ``decision_latch_moves`` and
+       ``ramp_latch_moves``, every corner). ``tests/test_measure.py`` (latch moves).
+   * - 20
+     - Benches could not run at cold. The idle deck found no operating point at ss 1.32 V -40 C and
+       stopped at ff 1.32 V -40 C with slow passives. At ss 1.08 V -40 C every transient segment fell
+       back to a transient operating point and the decision bench stopped at every retry.
+     - serious
+     - The holding devices of row 19. Every converter transient shows in its log how it started and
+       fails when a latch is off its rails before the first judged strobe. The idle deck counts
+       latches off their rails.
+     - ``idle`` at the eight crossings of ``signoff/tiq_crossings.toml`` (rows ``idle_crossings``
+       and ``idle_latches_settled_crossings``), row ``idle_latches_settled`` at every corner,
+       ``tests/test_benches.py`` (latches at mid-supply fail, a fallback is reported).
+       ``make crossings`` and doc/crossings.rst.
+   * - 21
+     - The kick was 0.13 LSB on 10 pF at tt and ff and tracked the input.
+     - moderate
+     - A 16 pF hold capacitor.
+     - ``decision`` prints ``held_error_lsb`` (row ``decision_held_error``, every corner).
+   * - 22
+     - tk and tbk are complementary in both answers, so one write input is always active at the rise.
+     - serious
+     - As row 19: both are held at the stored answer, so only the agreeing input is active.
+     - As row 19.
+   * - 23
+     - Separate budgets of 0.1 LSB for settling, pedestal and kick add up to more than the 0.25 LSB
+       overdrive.
+     - moderate
+     - One budget of 0.1 LSB from vin at the sampling instant to vh at the decision.
+     - ``decision`` (row ``decision_held_error``). ``tests/test_measure.py`` (held error).
+   * - 24
+     - A strobe lead returns almost none of the kick.
+     - moderate
+     - No lead. smp falls 50 ns before stb rises.
+     - None needed.
+   * - 25
+     - At 1e-4 one corner costs about 38 CPU-minutes, and one ramp run at ff 24 minutes on one thread.
+     - serious for CI
+     - Every long transient runs in segments of at most 16 judged conversions, each after two
+       warm-up conversions, side by side.
+     - ``tests/test_benches.py`` (segments keep their order). CI's time and each bench's CPU time in
+       the README.

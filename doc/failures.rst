@@ -46,7 +46,8 @@ CPU time of the first whole run
    The first whole sign-off run took 226 CPU-minutes and 32 minutes on 8 cores, against a budget
    of about 95 CPU-minutes. The converter's transients now run at ngspice's default tolerance
    (reltol=1e-3), which cut the ramp at typical from about 14 to 7 CPU-minutes. The decision time
-   at ss moved from 28.63 ns to 28.58 ns, and the ramp's codes did not change.
+   at ss moved from 28.63 ns to 28.58 ns, and the ramp's codes did not change. That tolerance later
+   proved to give false code errors at ff, and was withdrawn (see the ramp at ff and sf below).
 
 Ramp power window past the end of the run
    The ramp averaged its supply current up to the end of its last conversion, which was also the
@@ -78,11 +79,36 @@ Clock buffer leakage
    The first clock buffer had 6/12 um output stages and leaked 98 nA at ff 1.32 V 85 C with the
    strobe low. Every stage was halved, which gave 56 nA with edges still under 1 ns at ss.
 
-Wrong codes on the ramp at ff and sf (open)
+Wrong codes on the ramp at ff and sf
    The ramp at ff 1.32 V 85 C gave 3 code errors and 5 sequence faults, and at sf 1.32 V 85 C 2 and
-   1. The held voltage was within 0.1 mV of the input and the kick under 2 mV (0.05 LSB), so the
-   thresholds did not move. The wrong codes were 6 and 7 for inputs whose code is 3 or 4, which
-   the multiplexer encoder gives when latches 5 to 7 hold a 1 with latch 4 at 0 or 1. Such a
-   latch kept its 1 for up to four conversions of 1.5 LSB and more of overdrive, most of them early
-   in a segment, after the operating point. A latch that is not overwritten at fast process and
-   hot is suspected. Not fixed yet, and listed as open.
+   1, with the held voltage within 0.1 mV of the input. The cause was numerical. In ramp segment 2
+   at ff at reltol=1e-3 the kit flip-flop of b2 changed state 56 ns after its hold with its clock
+   low, and at 1e-4 it held. Every converter transient now runs at 1e-4 or tighter, and a segment
+   that stops runs again only with gear integration or a tighter tolerance, never a looser one.
+   The whole ramp at ff then gave no code error.
+
+Gated nodes floating with the strobe low
+   With every stage of a channel gated, o1, o2, t and tb floated between strobes. At ff 1.32 V
+   85 C t6 drifted to 1.29 V and tb6 to 0.92 V whatever the stored answer, so at the next rise both
+   write stacks of the latch conducted, the latch took a stale answer and was rewritten about 5 ns
+   later. The same floating nodes left the operating point nearly singular at cold, where the idle
+   deck found none at ss 1.32 V -40 C and the decision bench stopped at every retry at ss 1.08 V
+   -40 C. A minimum-size tri-state inverter from t now drives o1 while the strobe is low, which
+   closes a loop through the second inverter and the booster, and those two stages are no longer
+   gated. Every node of a channel then sits at its latch's stored answer, and the thresholds at tt
+   did not move.
+
+Latch rewritten at the rise by charge sharing
+   With the channel held, latches 14 and 15 still dipped through mid-supply for 0.04 ns (ff) to
+   0.7 ns (ss), 2 to 3 ns after the rise, in strobes whose answer equaled the stored one (7 such
+   moves in the decision bench at tt). The large input pMOS of these channels keeps its drain at
+   vdd while the strobe is low. When the gating device turns on, that charge lands on o1, which is
+   held low, and pushes it past the second inverter's trip level for a moment. The latch now opens
+   its write stacks about 4 ns after en rises, through a slow inverter with a gate capacitor, after
+   the glitch has passed. The decision bench then counted no latch move at tt, ss and ff.
+
+Kick over budget on 10 pF
+   The strobe's kick on vh was 3.3 mV at tt and 4.8 mV at ff on 10 pF, 0.13 LSB at both, against
+   one budget of 0.1 LSB for settling, pedestal and kick together. The hold capacitor is now 16 pF
+   (four 4 pF plates), which gave a held error of 0.087 LSB at tt, 0.090 LSB at ss 1.08 V -40 C and
+   0.090 LSB at ff 1.32 V 85 C.

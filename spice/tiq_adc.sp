@@ -30,10 +30,4 @@ xencoder q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
 + b0 b1 b2 b3 vdd vss tiq_encoder
 
-* estimated wire loads until the array is drawn
-* vh runs the length of seventeen channels and on to the switch, en and en_b also reach the latches
-xwire_vh vh vss cparasitic c=60f
-xwire_en en vss cparasitic c=120f
-xwire_en_b en_b vss cparasitic c=120f
-
 .ends tiq_adc

@@ -1,13 +1,23 @@
 * strobed latch of one tiq channel
 .subckt tiq_latch d db en en_b q qb vdd vss
 
+* late write enable
+* The stacks open about 4 ns after en rises (3.4 to 5.3 ns over the corners), after the
+* channel's own glitch at the rise has passed, when its big input device shares charge
+* with o1. At the fall they close late, while the channel's keeper already holds t, so
+* latch and channel keep the same answer after a slow decision.
+xdelay_n en_1 en vss vss sg13_lv_nmos w=0.15u l=3u ng=1 $ slow pull-down sets the delay
+xdelay_p en_1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xdelay_c vdd en_1 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 $ gate capacitor, no gate leakage while idle
+xwrite_n en_w en_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xwrite_p en_w en_1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
 * write stacks
 * The enable device is placed on the state node, so a floating d or db couples
-* only into the inner node of its stack while en is low. en_b is not needed,
-* because both stacks switch on en alone.
-xenable_d state_b en write_d vss sg13_lv_nmos w=1u l=0.13u ng=1 $ overwrites the keeper at sf
+* only into the inner node of its stack while en_w is low. en_b is not needed.
+xenable_d state_b en_w write_d vss sg13_lv_nmos w=1u l=0.13u ng=1 $ overwrites the keeper at sf
 xdata_d write_d d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ about 1 fF on d
-xenable_db state en write_db vss sg13_lv_nmos w=1u l=0.13u ng=1
+xenable_db state en_w write_db vss sg13_lv_nmos w=1u l=0.13u ng=1
 xdata_db write_db db vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 * keeper

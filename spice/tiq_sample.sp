@@ -12,10 +12,12 @@ xswitch_p vin smp_c vh vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xdummy_n vh smp_c vh vss sg13_lv_nmos w=4u l=0.13u ng=1
 xdummy_p vh smp_t vh vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
-* hold capacitor, 10 pF
-* Each plate is 5 pF, 57.74 um square at 1.5 fF/um2. Change the count, not
-* the plate, to resize it, so no side passes 75 um.
-xhold_1 vh vss cap_cmim w=57.74u l=57.74u
-xhold_2 vh vss cap_cmim w=57.74u l=57.74u
+* hold capacitor, 16 pF
+* The array's kick on vh, about 34 fC at typical, is 0.08 LSB here. Each plate is 4 pF,
+* 51.64 um square at 1.5 fF/um2. Change the count, not the plate, to resize it.
+xhold_1 vh vss cap_cmim w=51.64u l=51.64u
+xhold_2 vh vss cap_cmim w=51.64u l=51.64u
+xhold_3 vh vss cap_cmim w=51.64u l=51.64u
+xhold_4 vh vss cap_cmim w=51.64u l=51.64u
 
 .ends tiq_sample

@@ -251,3 +251,18 @@ def test_strobe_source_pulses_once_per_conversion():
         assert np.interp(schedule.strobe_rise(index) - 10e-9, times, levels) == 0
         assert np.interp(schedule.strobe_fall(index) + 10e-9, times, levels) == 0
     assert np.interp(schedule.hold(schedule.warm_up + 1) - 0.5e-3, times, levels) == 0
+
+
+def test_a_stop_and_its_setting_are_printed(tmp_path, capsys):
+    stop = ('ramp0: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 5.50684e-05, '
+            'timestep = 1.25e-18: trouble with node "vin")')
+    converter.simulate(FakeSetup(tmp_path, [stop]), "ramp", [[0.5]], ["v(vin)"], 1)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1] == "#   ramp0 stopped at reltol 1e-4: timestep too small at 55.068 us on node vin"
+    assert lines[2].startswith("# ramp: 1 segment, ") and lines[2].endswith(" CPU-minutes of ngspice")
+    assert len(lines) == 3 and "=" not in lines[1] + lines[2]
+
+
+def test_a_stop_without_time_or_node_is_still_named():
+    note = converter.stop_note(".option reltol=5e-5 method=gear\n", "Timestep too small")
+    assert note == "stopped at reltol 5e-5 gear: timestep too small (see its log)"

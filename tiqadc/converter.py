@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import re
+import resource
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -36,6 +37,7 @@ RETRY_OPTIONS = [".option reltol=1e-4\n", ".option reltol=1e-4 method=gear\n", "
 # ngspice runs at once in a command bench
 JOBS = int(os.environ.get("TIQ_JOBS", "4"))
 
+STOP = re.compile(r"time = (?P<time>[-+0-9.eE]+).*?node \"(?P<node>[^\"]+)\"")
 FALLBACK = re.compile(r"(?i)transient op started|source stepping failed")
 
 BITS = ["b0", "b1", "b2", "b3"]
@@ -158,6 +160,7 @@ def simulate(setup, name, segments, saves, minutes, gaps=None):
         deck = bench(schedule, saves, data_file)
         # ngspice now and then stops with 'timestep too small' just after a strobe edge, in a state
         # that a change of integration method or tolerance avoids. A fifth stop fails the bench.
+        stops = []
         for again, options in enumerate(RETRY_OPTIONS):
             try:
                 log = setup.run(f"{name}{index}", setup.preamble(f"* {name}, segment {index}") + options + deck, minutes)
@@ -165,14 +168,33 @@ def simulate(setup, name, segments, saves, minutes, gaps=None):
             except SimulationError as error:
                 if again == len(RETRY_OPTIONS) - 1 or "timestep too small" not in str(error).lower():
                     raise
+                stops.append(stop_note(options, str(error)))
         data = measure.read_wrdata(setup.folder / data_file, ["time", *saves])
-        return schedule, data, again, warm_up_note(f"{name}{index}", log, schedule, data, setup.vdd)
+        note = warm_up_note(f"{name}{index}", log, schedule, data, setup.vdd)
+        return schedule, data, again, "\n".join([note, *(f"#   {name}{index} {stop}" for stop in stops)])
 
+    start = _children_cpu()
     with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
         runs = list(pool.map(one, range(len(segments))))
     for *_, note in runs:
         print(note)
+    cpu_minutes = (_children_cpu() - start) / 60
+    plural = "" if len(segments) == 1 else "s"
+    print(f"# {name}: {len(segments)} segment{plural}, {JOBS} at a time, {cpu_minutes:.1f} CPU-minutes of ngspice")
     return [(schedule, data) for schedule, data, *_ in runs], sum(again for _, _, again, _ in runs)
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def stop_note(options, error):
+    """One line on a stopped run, without '=', which signoff reads as a figure."""
+    setting = re.sub(r"\.option\s+", "", options.strip()).replace("method=", "").replace("=", " ")
+    found = STOP.search(error)
+    where = f"at {float(found['time']) * 1e6:.3f} us on node {found['node']}" if found else "(see its log)"
+    return f"stopped at {setting}: timestep too small {where}"
 
 
 def warm_up_note(run, log, schedule, data, vdd):
