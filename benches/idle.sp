@@ -43,8 +43,7 @@ xflop1 q1 clk b1 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 xflop2 q2 clk b2 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 xflop3 q3 clk b3 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 
-* At ss 1.32 V -40 C the trapezoidal rule and gear at 1e-4 both stopped with 'timestep too
-* small' just after a strobe edge, and gear at 5e-5 ran through.
+* the first setting of the idle bench's retry list, for a run by hand
 .option reltol=5e-5 method=gear
 .tran 1n 240u 0 1u
 

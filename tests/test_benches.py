@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tiqadc import bench_decision, bench_ramp, converter, measure, post_bank, post_noise
+from tiqadc import bench_decision, bench_idle, bench_ramp, converter, measure, post_bank, post_noise
 from tiqadc.measure import MeasureError
 from tiqadc.spicerun import Setup, SimulationError
 
@@ -266,3 +266,56 @@ def test_a_stop_and_its_setting_are_printed(tmp_path, capsys):
 def test_a_stop_without_time_or_node_is_still_named():
     note = converter.stop_note(".option reltol=5e-5 method=gear\n", "Timestep too small")
     assert note == "stopped at reltol 5e-5 gear: timestep too small (see its log)"
+
+
+# idle bench
+
+IDLE_LOG = "\n".join(f"{name} = {value}" for name, value in zip(
+    bench_idle.FIGURES, ["0.47", "0.48", "0.41", "0.40", "0.32", "0.33", "0.48", "0"])) + "\n"
+
+
+class FakeIdleSetup(FakeSetup):
+    def run(self, name, deck, minutes):
+        self.decks.append(deck)
+        if self.failures:
+            raise SimulationError(self.failures.pop(0))
+        return self.log
+
+
+def test_idle_retries_never_loosen_the_tolerance():
+    tolerances = [reltol(options) for options in bench_idle.RETRY_OPTIONS]
+    assert tolerances[0] <= 1e-4
+    assert all(later <= earlier for earlier, later in zip(tolerances, tolerances[1:]))
+    settings = [(reltol(options), "gear" in options) for options in bench_idle.RETRY_OPTIONS]
+    assert len(set(settings)) == len(settings)
+
+
+def test_idle_deck_keeps_its_measurements_and_drops_models_and_options():
+    deck = bench_idle.body()
+    assert "print i_idle_ua" in deck and "unsettled_latches" in deck
+    assert not re.search(r"(?im)^\.(lib|include|option|end\b|param vdd)", deck)
+
+
+def test_idle_runs_again_after_a_stop_and_prints_its_figures(tmp_path, monkeypatch, capsys):
+    stop = 'idle: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 8.50503e-05, trouble with node "vin")'
+    setup = FakeIdleSetup(tmp_path, [stop], log=IDLE_LOG)
+    monkeypatch.setattr(bench_idle, "Setup", lambda name: setup)
+    bench_idle.main()
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "#   idle stopped at reltol 5e-5 gear: timestep too small at 85.050 us on node vin"
+    assert "i_idle_ua = 0.48" in out and "unsettled_latches = 0" in out and out[-1] == "extra_runs = 1"
+    assert "method=gear" in setup.decks[0] and "method=gear" not in setup.decks[1]
+
+
+def test_idle_fails_when_a_figure_is_missing(tmp_path, monkeypatch):
+    setup = FakeIdleSetup(tmp_path, [], log=IDLE_LOG.replace("i_idle_ua", "i_idle"))
+    monkeypatch.setattr(bench_idle, "Setup", lambda name: setup)
+    with pytest.raises(measure.MeasureError):
+        bench_idle.main()
+
+
+def test_idle_fails_after_the_last_setting(tmp_path, monkeypatch):
+    setup = FakeIdleSetup(tmp_path, ["Timestep too small"] * len(bench_idle.RETRY_OPTIONS), log=IDLE_LOG)
+    monkeypatch.setattr(bench_idle, "Setup", lambda name: setup)
+    with pytest.raises(SimulationError):
+        bench_idle.main()

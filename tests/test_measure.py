@@ -480,3 +480,21 @@ def test_rail_reads_both_rails_and_nothing_between():
     assert measure.rail(0.05, 1.2) == 0
     assert measure.rail(0.6, 1.2) is None
     assert measure.rail(1.0, 1.2) is None
+
+
+def test_printed_figures_in_the_order_asked():
+    log = "i_idle_ua = 4.7315070000e-01\nlow_track = -4.7e-07 from= 2.5e-05\nunsettled_latches = 2.0e+00\n"
+    assert measure.printed(log, ["unsettled_latches", "i_idle_ua"]) == [2.0, 0.4731507]
+
+
+@pytest.mark.parametrize("log", [
+    "i_idle_ua = 4.7e-01\n",
+    "i_idle_ua = 4.7e-01\nunsettled_latches = \n",
+    "i_idle_ua = 4.7e-01\nunsettled_latches = two\n",
+    "i_idle_ua = nan\nunsettled_latches = 0\n",
+    "i_idle_ua = 4.7e-01\ni_idle_ua = 5e-01\nunsettled_latches = 0\n",
+    "",
+])
+def test_printed_figures_fail_when_missing_or_garbled(log):
+    with pytest.raises(measure.MeasureError):
+        measure.printed(log, ["i_idle_ua", "unsettled_latches"])

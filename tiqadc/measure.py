@@ -149,6 +149,29 @@ def read_wrdata(path, names):
 
 # thresholds and linearity
 
+def printed(log, names):
+    """Values that ngspice's print command wrote as "name = number", each exactly once."""
+    names = [str(name).lower() for name in ([names] if isinstance(names, str) else names)]
+    if not names:
+        raise MeasureError("no figure names requested")
+    found = {}
+    for line in str(log).splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in names and words[1] == "=":
+            if len(words) != 3 or not _is_number(words[2]):
+                raise MeasureError(f"unreadable line for {words[0]}: {line.strip()!r}")
+            if words[0].lower() in found:
+                raise MeasureError(f"{words[0]} is printed more than once")
+            value = float(words[2])
+            if not np.isfinite(value):
+                raise MeasureError(f"{words[0]} is {words[2]}")
+            found[words[0].lower()] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"not printed: {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
 def crossing(x, y, level):
     """First rising crossing of y through level, interpolated linearly in x."""
     x = _scale("x", x)

@@ -1,0 +1,44 @@
+"""Idle bench: benches/idle.sp under this corner's header, run again when ngspice stops."""
+
+import re
+import sys
+
+from . import converter, measure
+from .spicerun import ROOT, Setup, SimulationError
+
+FIGURES = ["i_low_track_ua", "i_low_hold_ua", "i_mid_track_ua", "i_mid_hold_ua", "i_high_track_ua",
+           "i_high_hold_ua", "i_idle_ua", "unsettled_latches"]
+# At ss and tt 1.32 V -40 C each integration method stopped with 'timestep too small' just after a
+# strobe edge at one tolerance or another (trapezoidal at 1e-4 and gear at 2e-5 at tt, trapezoidal
+# at 1e-4 at ss), so the list alternates them. It only tightens, from the converter's 1e-4.
+RETRY_OPTIONS = [".option reltol=5e-5 method=gear\n", ".option reltol=5e-5\n", ".option reltol=2e-5\n",
+                 ".option reltol=2e-5 method=gear\n", ".option reltol=1e-5\n"]
+MINUTES = 15
+
+
+def body():
+    """The deck without its title, models, cells, supply value and options."""
+    lines = (ROOT / "benches" / "idle.sp").read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if not re.match(r"(?i)\.(lib|include|option|end\b|param\s+vdd\b)", line))
+
+
+def main():
+    setup = Setup("idle")
+    deck = body() + "\n.end\n"
+    for again, options in enumerate(RETRY_OPTIONS):
+        try:
+            log = setup.run("idle", setup.preamble("* idle") + options + deck, MINUTES)
+            break
+        except SimulationError as error:
+            if again == len(RETRY_OPTIONS) - 1 or "timestep too small" not in str(error).lower():
+                raise
+            print(f"#   idle {converter.stop_note(options, str(error))}")
+    start = "transient operating point" if converter.FALLBACK.search(log) else "operating point"
+    print(f"# idle: {start}")
+    for name, value in zip(FIGURES, measure.printed(log, FIGURES)):
+        print(f"{name} = {value:.6g}")
+    print(f"extra_runs = {again}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
