@@ -319,3 +319,12 @@ def test_idle_fails_after_the_last_setting(tmp_path, monkeypatch):
     monkeypatch.setattr(bench_idle, "Setup", lambda name: setup)
     with pytest.raises(SimulationError):
         bench_idle.main()
+
+
+def test_a_segment_that_stops_everywhere_names_each_stop(tmp_path):
+    stop = 'ramp0: ngspice failed (Timestep too small; time = 9.50503e-05, trouble with node "smp")'
+    setup = FakeSetup(tmp_path, [stop] * len(converter.RETRY_OPTIONS))
+    with pytest.raises(SimulationError) as failure:
+        converter.simulate(setup, "ramp", [[0.5]], ["v(vin)"], 1)
+    assert str(failure.value).count("timestep too small at 95.050 us on node smp") == len(converter.RETRY_OPTIONS)
+    assert "reltol 2e-5 gear" in str(failure.value)

@@ -25,14 +25,18 @@ def body():
 def main():
     setup = Setup("idle")
     deck = body() + "\n.end\n"
+    stops = []
     for again, options in enumerate(RETRY_OPTIONS):
         try:
             log = setup.run("idle", setup.preamble("* idle") + options + deck, MINUTES)
             break
         except SimulationError as error:
-            if again == len(RETRY_OPTIONS) - 1 or "timestep too small" not in str(error).lower():
+            if "timestep too small" not in str(error).lower():
                 raise
-            print(f"#   idle {converter.stop_note(options, str(error))}")
+            stops.append(converter.stop_note(options, str(error)))
+            if again == len(RETRY_OPTIONS) - 1:
+                raise SimulationError(f"idle {'; '.join(stops)}") from None
+            print(f"#   idle {stops[-1]}")
     start = "transient operating point" if converter.FALLBACK.search(log) else "operating point"
     print(f"# idle: {start}")
     for name, value in zip(FIGURES, measure.printed(log, FIGURES)):

@@ -166,9 +166,11 @@ def simulate(setup, name, segments, saves, minutes, gaps=None):
                 log = setup.run(f"{name}{index}", setup.preamble(f"* {name}, segment {index}") + options + deck, minutes)
                 break
             except SimulationError as error:
-                if again == len(RETRY_OPTIONS) - 1 or "timestep too small" not in str(error).lower():
+                if "timestep too small" not in str(error).lower():
                     raise
                 stops.append(stop_note(options, str(error)))
+                if again == len(RETRY_OPTIONS) - 1:
+                    raise SimulationError(f"{name}{index} {'; '.join(stops)}") from None
         data = measure.read_wrdata(setup.folder / data_file, ["time", *saves])
         note = warm_up_note(f"{name}{index}", log, schedule, data, setup.vdd)
         return schedule, data, again, "\n".join([note, *(f"#   {name}{index} {stop}" for stop in stops)])
