@@ -186,7 +186,7 @@ part that is not built yet. Its rule is written into that part's entry in ``sign
    * - 21
      - The kick was 0.13 LSB on 10 pF at tt and ff and tracked the input.
      - moderate
-     - A 16 pF hold capacitor.
+     - A 20 pF hold capacitor.
      - ``decision`` prints ``held_error_lsb`` (row ``decision_held_error``, every corner).
    * - 22
      - tk and tbk are complementary in both answers, so one write input is always active at the rise.

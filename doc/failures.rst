@@ -109,6 +109,17 @@ Latch rewritten at the rise by charge sharing
 
 Kick over budget on 10 pF
    The strobe's kick on vh was 3.3 mV at tt and 4.8 mV at ff on 10 pF, 0.13 LSB at both, against
-   one budget of 0.1 LSB for settling, pedestal and kick together. The hold capacitor is now 16 pF
-   (four 4 pF plates), which gave a held error of 0.087 LSB at tt, 0.090 LSB at ss 1.08 V -40 C and
-   0.090 LSB at ff 1.32 V 85 C.
+   one budget of 0.1 LSB for settling, pedestal and kick together. On 16 pF (four 4 pF plates) the
+   held error was 0.087 LSB at tt, 0.090 LSB at ss 1.08 V -40 C and 0.090 LSB at ff 1.32 V 85 C,
+   but 0.101 LSB at the crossing sf 1.08 V -40 C, where the LSB is only 18 mV. The hold capacitor is
+   now 20 pF (five plates).
+
+Runs that stop at cold and 1.32 V
+   At 1.32 V and -40 C ngspice stopped far more often with 'timestep too small' just after a strobe
+   edge, on nodes of the kit buffers (smp, stb, xbuf_clk.net1) or on vin. The idle deck stopped at
+   ss and tt at 1.32 V -40 C with the trapezoidal rule, and at tt also with gear at 2e-5. One
+   decision segment at ss 1.32 V -40 C stopped at all five settings of the retry list then in use,
+   and passed at 2e-5 with the trapezoidal rule and at 1e-5 with gear. A shunt capacitance of
+   0.01 fF on every node (cshunt) cured some of these runs and failed others. The idle deck now
+   runs through a retry list of its own, and the converter's list tries both methods at 1e-4,
+   5e-5, 2e-5 and 1e-5, eight settings in all.

@@ -12,12 +12,14 @@ xswitch_p vin smp_c vh vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xdummy_n vh smp_c vh vss sg13_lv_nmos w=4u l=0.13u ng=1
 xdummy_p vh smp_t vh vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
-* hold capacitor, 16 pF
-* The array's kick on vh, about 34 fC at typical, is 0.08 LSB here. Each plate is 4 pF,
-* 51.64 um square at 1.5 fF/um2. Change the count, not the plate, to resize it.
+* hold capacitor, 20 pF
+* The array's kick on vh, about 34 fC at typical, is 0.07 LSB here. 16 pF left 0.101 LSB at
+* sf 1.08 V -40 C. Each plate is 4 pF, 51.64 um square at 1.5 fF/um2. Change the count, not the
+* plate, to resize it.
 xhold_1 vh vss cap_cmim w=51.64u l=51.64u
 xhold_2 vh vss cap_cmim w=51.64u l=51.64u
 xhold_3 vh vss cap_cmim w=51.64u l=51.64u
 xhold_4 vh vss cap_cmim w=51.64u l=51.64u
+xhold_5 vh vss cap_cmim w=51.64u l=51.64u
 
 .ends tiq_sample

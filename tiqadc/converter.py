@@ -32,8 +32,8 @@ SEGMENT = 16
 # At reltol=1e-3 a kit flip-flop changed state with its clock low at ff, so the converter's
 # transients run at 1e-4. A stopped segment runs again with gear integration or tighter,
 # never looser.
-RETRY_OPTIONS = [".option reltol=1e-4\n", ".option reltol=1e-4 method=gear\n", ".option reltol=5e-5\n",
-                 ".option reltol=5e-5 method=gear\n", ".option reltol=2e-5 method=gear\n"]
+RETRY_OPTIONS = [f".option reltol={tolerance}{method}\n"
+                 for tolerance in ("1e-4", "5e-5", "2e-5", "1e-5") for method in ("", " method=gear")]
 # ngspice runs at once in a command bench
 JOBS = int(os.environ.get("TIQ_JOBS", "4"))
 
@@ -159,7 +159,7 @@ def simulate(setup, name, segments, saves, minutes, gaps=None):
         data_file = f"{name}{index}.txt"
         deck = bench(schedule, saves, data_file)
         # ngspice now and then stops with 'timestep too small' just after a strobe edge, in a state
-        # that a change of integration method or tolerance avoids. A fifth stop fails the bench.
+        # that a change of integration method or tolerance avoids. A stop at the last setting fails the bench.
         stops = []
         for again, options in enumerate(RETRY_OPTIONS):
             try:
