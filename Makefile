@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff ramp clean
+.PHONY: all test unit rules signoff ramp layout layout-plot crossings clean
 
 all: build/ramp_codes.png
 
@@ -11,17 +11,45 @@ ramp:
 build/ramp_codes.png: ramp
 	$(PYTHON) -m tiqadc.plot_ramp build/run/ramp $@
 
-test: unit signoff
+test: unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+rules: build/gds/tiq_array.gds
+	$(PYTHON) -m layout.rules $<
+
+signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  signoff run $$config || exit $$?; \
 	done
+
+layout: build/gds/tiq_array.gds
+
+build/gds/tiq_array.gds: layout/tiq_array.py spice/tiq_array.sp
+	$(PYTHON) -m layout.tiq_array
+
+layout-plot: build/gds/tiq_array.gds
+	$(PYTHON) -m layout.plot $< doc/tiq_array_layout.png
+
+# each block's shortest benches at the ends of the specification's ranges that the corners leave
+# out, outside CI (make -j2 crossings runs two crossings at once)
+CROSSINGS := ss_1p32V_m40C ff_1p08V_85C sf_1p08V_m40C fs_1p32V_m40C tt_1p08V_m40C tt_1p32V_m40C \
+	ff_1p32V_m40C_wcs ss_1p08V_85C_bcs
+CROSSING_BENCHES := bank noise idle decision
+
+crossings: $(CROSSINGS:%=build/crossings/%.txt)
+	@cat $^
+
+build/crossings/%.txt: build/gds/tiq_array.gds
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/tiq_crossings.toml $$bench --corner $* --samples 0 \
+	    --out build/crossings/$$bench-$* > build/crossings/$$bench-$*.log 2>&1 || status=1; \
+	  grep "^$$bench $*:" build/crossings/$$bench-$*.log || echo "$$bench $*: no result"; \
+	done > $@.part; mv $@.part $@; exit $$status
 
 clean:
 	rm -rf build
