@@ -26,6 +26,7 @@ def main():
     setup = Setup("idle")
     deck = body() + "\n.end\n"
     stops = []
+    start = converter.children_cpu()
     for again, options in enumerate(RETRY_OPTIONS):
         try:
             log = setup.run("idle", setup.preamble("* idle") + options + deck, MINUTES)
@@ -37,8 +38,9 @@ def main():
             if again == len(RETRY_OPTIONS) - 1:
                 raise SimulationError(f"idle {'; '.join(stops)}") from None
             print(f"#   idle {stops[-1]}")
-    start = "transient operating point" if converter.FALLBACK.search(log) else "operating point"
-    print(f"# idle: {start}")
+    how = "transient operating point" if converter.FALLBACK.search(log) else "operating point"
+    cpu_minutes = (converter.children_cpu() - start) / 60
+    print(f"# idle: {how}, {cpu_minutes:.1f} CPU-minutes of ngspice")
     for name, value in zip(FIGURES, measure.printed(log, FIGURES)):
         print(f"{name} = {value:.6g}")
     print(f"extra_runs = {again}")

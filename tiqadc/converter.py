@@ -175,18 +175,18 @@ def simulate(setup, name, segments, saves, minutes, gaps=None):
         note = warm_up_note(f"{name}{index}", log, schedule, data, setup.vdd)
         return schedule, data, again, "\n".join([note, *(f"#   {name}{index} {stop}" for stop in stops)])
 
-    start = _children_cpu()
+    start = children_cpu()
     with ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
         runs = list(pool.map(one, range(len(segments))))
     for *_, note in runs:
         print(note)
-    cpu_minutes = (_children_cpu() - start) / 60
+    cpu_minutes = (children_cpu() - start) / 60
     plural = "" if len(segments) == 1 else "s"
     print(f"# {name}: {len(segments)} segment{plural}, {JOBS} at a time, {cpu_minutes:.1f} CPU-minutes of ngspice")
     return [(schedule, data) for schedule, data, *_ in runs], sum(again for _, _, again, _ in runs)
 
 
-def _children_cpu():
+def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
