@@ -58,17 +58,171 @@ wrdata bank.txt v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t
 echo "channel vbias_v onoise_v gain" > noise.txt
 * the noise analyses keep their own vectors
 delete all
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  setplot dc1
-  meas dc vbias when v(xarray.xch{$k}.o1)=v(xarray.xch{$k}.o2)
-  set bias = $&vbias
-  alter vin dc = $&vbias
-  noise v(xarray.xch{$k}.o1) vin dec 20 1k 10meg
-  set onoise = $&onoise_total
-  ac lin 1 1k 1k
-  let gain = abs(v(xarray.xch{$k}.o1))
-  set gain = $&gain
-  echo "$k $bias $onoise $gain" >> noise.txt
-end
+* one block a channel, written out because signoff renames the inner nodes of an extracted
+* block (xch1.o1 becomes xch1_o1) only where they are spelled out
+setplot dc1
+meas dc vbias when v(xarray.xch1.o1)=v(xarray.xch1.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch1.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch1.o1))
+set gain = $&gain
+echo "1 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch2.o1)=v(xarray.xch2.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch2.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch2.o1))
+set gain = $&gain
+echo "2 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch3.o1)=v(xarray.xch3.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch3.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch3.o1))
+set gain = $&gain
+echo "3 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch4.o1)=v(xarray.xch4.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch4.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch4.o1))
+set gain = $&gain
+echo "4 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch5.o1)=v(xarray.xch5.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch5.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch5.o1))
+set gain = $&gain
+echo "5 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch6.o1)=v(xarray.xch6.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch6.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch6.o1))
+set gain = $&gain
+echo "6 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch7.o1)=v(xarray.xch7.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch7.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch7.o1))
+set gain = $&gain
+echo "7 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch8.o1)=v(xarray.xch8.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch8.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch8.o1))
+set gain = $&gain
+echo "8 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch9.o1)=v(xarray.xch9.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch9.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch9.o1))
+set gain = $&gain
+echo "9 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch10.o1)=v(xarray.xch10.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch10.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch10.o1))
+set gain = $&gain
+echo "10 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch11.o1)=v(xarray.xch11.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch11.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch11.o1))
+set gain = $&gain
+echo "11 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch12.o1)=v(xarray.xch12.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch12.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch12.o1))
+set gain = $&gain
+echo "12 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch13.o1)=v(xarray.xch13.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch13.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch13.o1))
+set gain = $&gain
+echo "13 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch14.o1)=v(xarray.xch14.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch14.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch14.o1))
+set gain = $&gain
+echo "14 $bias $onoise $gain" >> noise.txt
+
+setplot dc1
+meas dc vbias when v(xarray.xch15.o1)=v(xarray.xch15.o2)
+set bias = $&vbias
+alter vin dc = $&vbias
+noise v(xarray.xch15.o1) vin dec 20 1k 10meg
+set onoise = $&onoise_total
+ac lin 1 1k 1k
+let gain = abs(v(xarray.xch15.o1))
+set gain = $&gain
+echo "15 $bias $onoise $gain" >> noise.txt
 .endc
 .end

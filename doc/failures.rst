@@ -123,3 +123,10 @@ Runs that stop at cold and 1.32 V
    0.01 fF on every node (cshunt) cured some of these runs and failed others. The idle deck now
    runs through a retry list of its own, and the converter's list tries both methods at 1e-4,
    5e-5, 2e-5 and 1e-5, eight settings in all.
+
+Noise bench on the extracted array
+   The noise bench built the names of each channel's inner nodes in a loop
+   (``v(xarray.xch{$k}.o1)``). signoff renames the inner nodes of an extracted block (xch1.o1
+   becomes xch1_o1) only where a deck spells them out, so with the array extracted every
+   measurement failed with "bias equals what?". The deck now writes one block for each channel.
+

@@ -23,15 +23,15 @@ vin ──────────────────────► ┌─
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for each size beside the
-device. `spice/tiq_adc.sp` only wires them and carries the estimated wire loads on vh, en and en_b
-(the kit's `cparasitic`) until the array is drawn.
+device. `spice/tiq_adc.sp` only wires them. The array is drawn (see Layout), and every bench of the
+converter simulates its extracted netlist.
 
 | Block | Contents |
 |---|---|
 | tiq_clkbuf | inverter chains for the sample switch (smp_t, smp_c) and for the strobe (en for footers and latches, en_b for headers) |
-| tiq_sample | 8/16 um transmission gate with half-size dummies on vh, 10 pF cap_cmim hold capacitor |
-| tiq_array | fifteen channels and a dummy at each end. A channel is a ratioed first inverter with drain-side gating, an unratioed second inverter and a two-inverter gain booster, all gated |
-| tiq_latch | strobed cross-coupled latch, written through nMOS stacks on en while the strobe is high |
+| tiq_sample | 8/16 um transmission gate with half-size dummies on vh, 20 pF cap_cmim hold capacitor (five 4 pF plates) |
+| tiq_array | fifteen channels and a dummy at each end. A channel is a ratioed first inverter with drain-side gating, an unratioed second inverter and a two-inverter gain booster. A minimum-size tri-state keeper from t holds the first inverter's output while the strobe is low, so every node of a channel stays at the answer that its latch stores |
+| tiq_latch | cross-coupled latch, written through nMOS stacks that open about 4 ns after en rises (3.4 to 5.3 ns over the corners) and close about 1 ns after it falls |
 | tiq_encoder | thermometer to binary by 2:1 transmission-gate multiplexers, buffered outputs |
 
 ## Ports
@@ -56,6 +56,28 @@ One conversion takes one period of the sample clock, 10 us at 100 kS/s. The time
 | strobe | stb rises (t0 + 50 ns) | 50 ns | the array is enabled and the latches are transparent; the code must be valid 40 ns after the edge |
 | latch | stb falls (t0 + 100 ns) | to the next strobe | the latches hold and the array draws only leakage |
 | capture | t0 + 150 ns | one clock | the code is registered and smp rises again |
+
+## Layout
+
+`layout/tiq_array.py` draws tiq_array with the kit's PCells from the sizes in `spice/tiq_array.sp`
+and writes `build/gds/tiq_array.gds` (`make layout`). The seventeen columns (a dummy, channels 1 to
+15, a dummy) stand 8 um apart in one orientation along a single vh bus on Metal1, the pMOS half
+mirrored over the nMOS half. Each half has one row of first-inverter devices at its outer edge and
+one row of gating, keeper, second-inverter and booster devices beside the bus, so o1, o2, tb and t
+each cross the bus once on a short Metal3 wire of their own. en and en_b run on Metal4 rails, and t
+and tb leave on Metal3 at the nMOS edge, where they are labelled with the other ports. A substrate
+tie row on each half keeps every N+ area within 20 um of a tie. The array is 136.0 um by 23.7 um
+(3222 um2), and its wiring adds 1.8 fF to each o1, with 0.24 fF from o1 to o2.
+
+![tiq_array layout](doc/tiq_array_layout.png)
+
+`signoff/tiq_array.toml` holds the drawn array to the kit's KLayout DRC deck, to LVS against the
+schematic, and to the specification's DNL row with the extracted array alone, loaded by its latches.
+`layout/rules.py` measures two of the kit's rules on the drawn array itself: LU.b, where every part
+of an N+ area must lie within 20 um of a substrate tie (checked on a 0.5 um grid), and the
+wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR. The planted layout
+fault (`tests/faults/gate_off_vh.patch`) leaves the gate contact of channel 8's input pMOS off the
+vh bus, and LVS must catch it.
 
 ## Results
 
@@ -103,12 +125,15 @@ On a fresh machine of this project's kind (ngspice 45, the IHP SG13G2 kit under 
 Python 3 with venv):
 
 ```
-make        # converts the 128-conversion ramp at typical and plots the code sequence into build/
-make test   # what CI runs: the unit tests, then signoff on each configuration in signoff/
+make              # converts the 128-conversion ramp at typical and plots the code sequence into build/
+make test         # what CI runs: the unit tests, the layout and its rule checks, then signoff on
+                  # each configuration in signoff/
+make -j2 crossings  # the shortest benches at the crossings of the specification's ranges, outside CI
+make layout-plot  # redraws doc/tiq_array_layout.png
 ```
 
-`make` needs numpy and matplotlib (`pip install -r requirements.txt`). `.ci/run` makes a venv with
-them and calls `make test`.
+`make` needs numpy and matplotlib, and the layout needs the klayout module (`pip install -r
+requirements.txt`). `.ci/run` makes a venv with them and calls `make test`.
 
 Sign-off needs the `signoff` command, which is installed on the project's machines and is not part of
 this repository. `signoff run signoff/tiq_adc.toml` simulates every bench at its corners and holds
@@ -128,38 +153,53 @@ cells from their own supply. A deck also runs by hand (`ngspice -b benches/bank.
 | Bench | Circuit | Figures |
 |---|---|---|
 | bank | clkbuf, array and fifteen latches, strobe held on, DC sweep of vin in 0.5 mV steps | thr_first_v, thr_last_v, span_v, dnl_max_lsb, missing_codes |
-| ramp | whole converter, DC thresholds first, then 128 conversions over a staircase from 1.5 LSB below T1 to 1.5 LSB above T15 | code_errors, sequence_faults, power_uw, charge_pc, kick_mv |
-| decision | whole converter, each threshold at 0.25 LSB on either side, each case after a conversion at the other end of the range | t_valid_ns, wrong_codes, kick_mv |
-| idle | whole converter, two conversions, then 30 us tracking and 30 us holding with the strobe low, at 10%, 50% and 90% of vdd | i_idle_ua |
+| ramp | whole converter, DC thresholds first, then 128 conversions over a staircase from 1.5 LSB below T1 to 1.5 LSB above T15 | code_errors, sequence_faults, power_uw, charge_pc, kick_mv, latch_moves |
+| decision | whole converter, each threshold at 0.25 LSB on either side, each case after a conversion at the other end of the range, and channels 1, 8 and 15 again after 1 ms with the strobe low | t_valid_ns, wrong_codes, kick_mv, held_error_lsb, latch_moves |
+| idle | whole converter, two conversions, then 30 us tracking and 30 us holding with the strobe low, at 10%, 50% and 90% of vdd (`benches/idle.sp`, run by `tiqadc/bench_idle.py`) | i_idle_ua, unsettled_latches |
 | noise | bank at each channel's bias, where the first inverter's output equals the second inverter's trip level, .noise from 1 kHz to 10 MHz divided by the stage's gain, plus kT/C of the hold capacitor | noise_lsb |
+| array bank | the drawn array alone (`signoff/tiq_array.toml`), loaded by fifteen latches, strobe held on | dnl_max_lsb |
 
 A threshold is the vin at which tk crosses vdd/2. One LSB is (T15 - T1)/14 at that corner and seed.
 thr_first_v and thr_last_v are the lowest and the highest threshold. A code error is a judged
 conversion (input at least 0.25 LSB from every threshold) whose code differs from the one that the
 bench's own DC thresholds give. The code is valid once b0 to b3 equal that code, each within 10% of
 its rail, until the strobe falls. A code still wrong at the strobe's fall counts in wrong_codes and
-sets t_valid_ns to the whole strobe. The ramp and decision benches run their conversions in segments
-of at most 16 (ramp) or 10 (decision), each after two warm-up conversions that are not judged,
-because the operating point leaves the latches metastable. Power is averaged over the judged
-conversions. noise is an estimate from .noise, since ngspice has no periodic noise analysis.
+sets t_valid_ns to the whole strobe. held_error_lsb is the largest difference between vh at the
+strobe's fall and vin at the sampling instant. latch_moves counts latch outputs that cross
+mid-supply in a strobe whose answer equals the stored one, or that sit off their rails just before
+the rise or 10 ns after the fall. unsettled_latches counts latch outputs off their rails after the
+two conversions at each level of the idle bench.
 
-The DC and noise benches run at reltol=1e-4, the converter's transients at ngspice's default of
-1e-3 with a 1 us step limit. ngspice now and then stops a converter transient with "timestep too
-small" at a strobe edge, in a place that moves with any change of tolerance or timing. Such a
-segment is run again with gear integration and at other tolerances, up to five runs in all, and the
-bench prints how many extra runs it needed (extra_runs). A fifth stop fails the bench. The idle deck
-runs with gear integration, because the trapezoidal rule stopped it at sf 1.32 V 85 C.
+The ramp and decision benches run their conversions in segments of at most 16 (ramp) or 10
+(decision), each after two warm-up conversions that are not judged, several segments at once
+(TIQ_JOBS, 4 by default). A segment fails when a latch is still off its rails before its first
+judged strobe, and each segment's log line says whether ngspice found the operating point or fell
+back to a transient one. Power is averaged over the judged conversions. noise is an estimate from
+.noise, since ngspice has no periodic noise analysis.
 
-The project's configuration adds three rows to the specification's: the ramp's code errors, the
-decision's wrong codes and the idle current, each at every corner.
+Every simulation runs at reltol=1e-4 or tighter, with a 1 us step limit in the transients. At 1e-3 a
+kit flip-flop changed state with its clock low at ff, which gave false code errors. ngspice now and
+then stops a transient with "timestep too small" just after a strobe edge, in a place that moves
+with any change of tolerance or method, most often at 1.32 V and -40 C. Such a segment is run again
+with the other integration method or a tighter tolerance, never a looser one: both methods at 1e-4,
+5e-5, 2e-5 and 1e-5 for the converter's segments, and five settings from 5e-5 down to 1e-5 for the
+idle deck. A stop at the last setting fails the bench. Each stop is printed with its setting, time
+and node, and each bench prints how many extra runs it needed (extra_runs) and the CPU time of its
+ngspice runs.
+
+The project's configuration adds rows to the specification's, each at every corner: the ramp's code
+errors and latch moves, the decision's wrong codes, held error (at most 0.1 LSB) and latch moves,
+and the idle current and settled latches. `signoff/tiq_crossings.toml` holds the idle rows at the
+eight crossings of the specification's ranges that the five corners leave out (see Crossings).
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/ | the blocks and the top level |
-| benches/ | the bank, idle and noise decks |
+| layout/ | the array's layout script, the project's own rule checks and the layout plot |
+| benches/ | the bank, array bank, idle and noise decks |
 | tiqadc/ | measurement code, command benches and the ramp plot |
-| signoff/ | the configuration, the specification's limits and the pending list |
+| signoff/ | the configurations, the specification's limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the design review table and the design failures |
+| doc/ | the design review table, the design failures, the crossings table and the plots |
