@@ -103,9 +103,14 @@ Latch rewritten at the rise by charge sharing
    0.7 ns (ss), 2 to 3 ns after the rise, in strobes whose answer equaled the stored one (7 such
    moves in the decision bench at tt). The large input pMOS of these channels keeps its drain at
    vdd while the strobe is low. When the gating device turns on, that charge lands on o1, which is
-   held low, and pushes it past the second inverter's trip level for a moment. The latch now opens
-   its write stacks about 4 ns after en rises, through a slow inverter with a gate capacitor, after
-   the glitch has passed. The decision bench then counted no latch move at tt, ss and ff.
+   held low, and pushes it past the second inverter's trip level for a moment. The latch then got
+   a late write enable, about 4 ns after en rises, which cleared the decision bench at tt, ss and
+   ff. The ramp, whose conversions near T15 follow others on the same side, still moved latch 15
+   at tt, ss and fs, with 0.22 to 0.36 LSB of overdrive, where t took up to 10 ns at ss to
+   recover. The write enable now comes 14 to 21 ns after en rises. A latch whose threshold lies
+   within 0.25 LSB of the input, the margin inside which no code is judged, is left out of the
+   count, because its channel may resolve slowly (at sf one such latch, 0.009 LSB from its
+   threshold, settled only after the strobe's fall).
 
 Kick over budget on 10 pF
    The strobe's kick on vh was 3.3 mV at tt and 4.8 mV at ff on 10 pF, 0.13 LSB at both, against

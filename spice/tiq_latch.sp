@@ -2,13 +2,14 @@
 .subckt tiq_latch d db en en_b q qb vdd vss
 
 * late write enable
-* The stacks open about 4 ns after en rises (3.4 to 5.3 ns over the corners), after the
-* channel's own glitch at the rise has passed, when its big input device shares charge
-* with o1. At the fall they close late, while the channel's keeper already holds t, so
-* latch and channel keep the same answer after a slow decision.
-xdelay_n en_1 en vss vss sg13_lv_nmos w=0.15u l=3u ng=1 $ slow pull-down sets the delay
+* The stacks open 14 to 21 ns after en rises (12 ns at ss 1.32 V -40 C), after the channel's
+* glitch at the rise has passed. The large input pMOS of the upper channels keeps its drain at
+* vdd while the strobe is low, that charge lands on o1 at the rise, and with 0.25 LSB of
+* overdrive t took up to 10 ns at ss to recover. At the fall they close 1 to 2.5 ns late, while
+* the channel's keeper already holds t, so latch and channel keep the same answer.
+xdelay_n en_1 en vss vss sg13_lv_nmos w=0.15u l=6u ng=1 $ slow pull-down sets the delay
 xdelay_p en_1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xdelay_c vdd en_1 vdd vdd sg13_lv_pmos w=3u l=2u ng=1 $ gate capacitor, no gate leakage while idle
+xdelay_c vdd en_1 vdd vdd sg13_lv_pmos w=4u l=3u ng=1 $ gate capacitor, no gate leakage while idle
 xwrite_n en_w en_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xwrite_p en_w en_1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 

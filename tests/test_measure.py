@@ -498,3 +498,17 @@ def test_printed_figures_in_the_order_asked():
 def test_printed_figures_fail_when_missing_or_garbled(log):
     with pytest.raises(measure.MeasureError):
         measure.printed(log, ["i_idle_ua", "unsettled_latches"])
+
+
+def test_judged_channels_leave_out_the_threshold_near_the_input():
+    thr = 0.4 + 0.02 * np.arange(15)
+    assert measure.judged_channels(0.504, thr) == [k for k in range(15) if k != 5]
+    assert measure.judged_channels(0.505, thr) == list(range(15))
+    assert measure.judged_channels(0.46, thr) == [k for k in range(15) if k != 3]
+    assert measure.judged_channels(0.2, thr) == list(range(15))
+
+
+@pytest.mark.parametrize("value, margin", [(float("nan"), 0.25), (0.5, -0.1), ("x", 0.25)])
+def test_judged_channels_fail_on_a_bad_input(value, margin):
+    with pytest.raises(MeasureError):
+        measure.judged_channels(value, 0.4 + 0.02 * np.arange(15), margin)

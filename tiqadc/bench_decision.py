@@ -54,7 +54,9 @@ def main():
             period = (time >= schedule.hold(index)) & (time < schedule.hold(index + 1))
             rise = measure.crossing(time[period], strobe[period], setup.vdd / 2)
             fall = measure.crossing(time[period], -strobe[period], -setup.vdd / 2)
-            moves += measure.latch_moves(time, latches, rise, fall, setup.vdd)
+            sampled = converter.at(time, data["v(vin)"], schedule.hold(index))
+            clear = [latches[k] for k in measure.judged_channels(sampled, thresholds)]
+            moves += measure.latch_moves(time, clear, rise, fall, setup.vdd)
         for number, (_, level, channel, side) in enumerate(group):
             index = schedule.warm_up + 2 * number + 1
             period = (time >= schedule.hold(index)) & (time < schedule.hold(index + 1))

@@ -28,8 +28,11 @@ def main():
         time, vh = data["time"], data["v(xdut.vh)"]
         latches = [data[node] for node in converter.LATCHES]
         for index in schedule.judged:
-            moves += measure.latch_moves(time, latches, schedule.strobe_rise(index), schedule.strobe_fall(index), setup.vdd)
-            inputs.append(converter.at(time, data["v(vin)"], schedule.hold(index)))
+            sampled = converter.at(time, data["v(vin)"], schedule.hold(index))
+            # a latch whose threshold lies within the judged margin of the input may take long to settle
+            clear = [latches[k] for k in measure.judged_channels(sampled, thresholds)]
+            moves += measure.latch_moves(time, clear, schedule.strobe_rise(index), schedule.strobe_fall(index), setup.vdd)
+            inputs.append(sampled)
             codes.append(converter.registered_code(data, schedule, index, setup.vdd))
             before.append(converter.at(time, vh, schedule.strobe_rise(index) - 1e-9))
             after.append(converter.at(time, vh, schedule.strobe_fall(index)))

@@ -249,6 +249,16 @@ def judged(v, thr, margin_lsb=0.25):
     return bool(np.min(np.abs(v - thr)) >= (margin - 1e-9) * lsb(thr))
 
 
+def judged_channels(v, thr, margin_lsb=0.25):
+    """Indices of the thresholds that lie at least margin_lsb from v."""
+    v = _scalar("v", v)
+    thr = _threshold_set(thr)
+    margin = _scalar("margin_lsb", margin_lsb)
+    if margin < 0:
+        raise MeasureError(f"margin_lsb must not be negative, got {margin:g}")
+    return [k for k, level in enumerate(thr) if abs(v - level) >= (margin - 1e-9) * lsb(thr)]
+
+
 def code_from_bits(bits, vdd):
     """Code from (b0, b1, b2, b3) voltages, or None if any bit is off its rails."""
     vdd = _scalar("vdd", vdd, positive=True)

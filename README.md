@@ -31,7 +31,7 @@ converter simulates its extracted netlist.
 | tiq_clkbuf | inverter chains for the sample switch (smp_t, smp_c) and for the strobe (en for footers and latches, en_b for headers) |
 | tiq_sample | 8/16 um transmission gate with half-size dummies on vh, 20 pF cap_cmim hold capacitor (five 4 pF plates) |
 | tiq_array | fifteen channels and a dummy at each end. A channel is a ratioed first inverter with drain-side gating, an unratioed second inverter and a two-inverter gain booster. A minimum-size tri-state keeper from t holds the first inverter's output while the strobe is low, so every node of a channel stays at the answer that its latch stores |
-| tiq_latch | cross-coupled latch, written through nMOS stacks that open about 4 ns after en rises (3.4 to 5.3 ns over the corners) and close about 1 ns after it falls |
+| tiq_latch | cross-coupled latch, written through nMOS stacks that open 14 to 21 ns after en rises and close 1 to 2.5 ns after it falls, so a channel's glitch at the rise never reaches the latch |
 | tiq_encoder | thermometer to binary by 2:1 transmission-gate multiplexers, buffered outputs |
 
 ## Ports
@@ -167,7 +167,8 @@ its rail, until the strobe falls. A code still wrong at the strobe's fall counts
 sets t_valid_ns to the whole strobe. held_error_lsb is the largest difference between vh at the
 strobe's fall and vin at the sampling instant. latch_moves counts latch outputs that cross
 mid-supply in a strobe whose answer equals the stored one, or that sit off their rails just before
-the rise or 10 ns after the fall. unsettled_latches counts latch outputs off their rails after the
+the rise or 10 ns after the fall. A latch whose threshold lies within 0.25 LSB of the input is left
+out of that count, as of the code's judgement. unsettled_latches counts latch outputs off their rails after the
 two conversions at each level of the idle bench.
 
 The ramp and decision benches run their conversions in segments of at most 16 (ramp) or 10
