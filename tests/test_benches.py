@@ -179,11 +179,12 @@ def reltol(options):
     return float(re.search(r"reltol=([0-9.e-]+)", options).group(1))
 
 
-def test_retries_never_loosen_the_tolerance():
-    tolerances = [reltol(options) for options in converter.RETRY_OPTIONS]
+@pytest.mark.parametrize("ladder", [converter.RETRY_OPTIONS, bench_idle.RETRY_OPTIONS])
+def test_retries_never_loosen_the_tolerance(ladder):
+    tolerances = [reltol(options) for options in ladder]
     assert tolerances[0] <= 1e-4
     assert all(later <= earlier for earlier, later in zip(tolerances, tolerances[1:]))
-    settings = [(reltol(options), "gear" in options) for options in converter.RETRY_OPTIONS]
+    settings = [(reltol(options), "gear" in options) for options in ladder]
     assert len(set(settings)) == len(settings)
 
 
@@ -280,14 +281,6 @@ class FakeIdleSetup(FakeSetup):
         if self.failures:
             raise SimulationError(self.failures.pop(0))
         return self.log
-
-
-def test_idle_retries_never_loosen_the_tolerance():
-    tolerances = [reltol(options) for options in bench_idle.RETRY_OPTIONS]
-    assert tolerances[0] <= 1e-4
-    assert all(later <= earlier for earlier, later in zip(tolerances, tolerances[1:]))
-    settings = [(reltol(options), "gear" in options) for options in bench_idle.RETRY_OPTIONS]
-    assert len(set(settings)) == len(settings)
 
 
 def test_idle_deck_keeps_its_measurements_and_drops_models_and_options():

@@ -239,14 +239,7 @@ def ideal_code(v, thr):
 
 def judged(v, thr, margin_lsb=0.25):
     """True if v lies at least margin_lsb from every threshold."""
-    v = _scalar("v", v)
-    thr = _threshold_set(thr)
-    margin = _scalar("margin_lsb", margin_lsb)
-    if margin < 0:
-        raise MeasureError(f"margin_lsb must not be negative, got {margin:g}")
-
-    # benches place inputs exactly at the margin, so rounding must not drop them
-    return bool(np.min(np.abs(v - thr)) >= (margin - 1e-9) * lsb(thr))
+    return len(judged_channels(v, thr, margin_lsb)) == len(_threshold_set(thr))
 
 
 def judged_channels(v, thr, margin_lsb=0.25):
@@ -256,6 +249,7 @@ def judged_channels(v, thr, margin_lsb=0.25):
     margin = _scalar("margin_lsb", margin_lsb)
     if margin < 0:
         raise MeasureError(f"margin_lsb must not be negative, got {margin:g}")
+    # benches place inputs exactly at the margin, so rounding must not drop them
     return [k for k, level in enumerate(thr) if abs(v - level) >= (margin - 1e-9) * lsb(thr)]
 
 
