@@ -35,7 +35,7 @@ SEGMENT = 16
 RETRY_OPTIONS = [f".option reltol={tolerance}{method}\n"
                  for tolerance in ("1e-4", "5e-5", "2e-5", "1e-5") for method in ("", " method=gear")]
 # ngspice runs at once in a command bench
-JOBS = int(os.environ.get("TIQ_JOBS", "4"))
+JOBS = int(os.environ.get("TIQ_JOBS", str(os.cpu_count() or 4)))
 
 STOP = re.compile(r"time = (?P<time>[-+0-9.eE]+).*?node \"(?P<node>[^\"]+)\"")
 FALLBACK = re.compile(r"(?i)transient op started|source stepping failed")
