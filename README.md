@@ -173,9 +173,9 @@ two conversions at each level of the idle bench.
 
 The ramp and decision benches run their conversions in segments of at most 16 (ramp) or 10
 (decision), each after two warm-up conversions that are not judged, several segments at once
-(TIQ_JOBS, by default one for each core). A segment fails when a latch is still off its rails before its first
-judged strobe, and each segment's log line says whether ngspice found the operating point or fell
-back to a transient one. Power is averaged over the judged conversions. noise is an estimate from
+(TIQ_JOBS, by default one for each core). A segment fails when a latch is still off its rails
+before its first judged strobe, and each segment's log line says whether ngspice found the
+operating point or fell back to a transient one. Power is averaged over the judged conversions. noise is an estimate from
 .noise, since ngspice has no periodic noise analysis.
 
 Every simulation runs at reltol=1e-4 or tighter, with a 1 us step limit in the transients. At 1e-3 a
