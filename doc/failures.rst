@@ -128,6 +128,8 @@ Runs that stop at cold and 1.32 V
    0.01 fF on every node (cshunt) cured some of these runs and failed others. The idle deck now
    runs through a retry list of its own, and the converter's list tries both methods at 1e-4,
    5e-5, 2e-5 and 1e-5, eight settings in all.
+   At the crossing ff 1.32 V -40 C with slow resistors and capacitors one decision segment still
+   stopped at all eight settings, on vin, clk and xbuf_clk.net1 at strobe edges. That case is open.
 
 Noise bench on the extracted array
    The noise bench built the names of each channel's inner nodes in a loop
