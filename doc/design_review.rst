@@ -207,7 +207,7 @@ part that is not built yet. Its rule is written into that part's entry in ``sign
    * - 25
      - At 1e-4 one corner costs about 38 CPU-minutes, and one ramp run at ff 24 minutes on one thread.
      - serious for CI
-     - Every long transient runs in segments of at most 16 judged conversions, each after two
-       warm-up conversions, side by side.
+     - Every long transient runs in segments of at most 8 judged conversions, each after one
+       warm-up conversion, side by side.
      - ``tests/test_benches.py`` (segments keep their order). CI's time and each bench's CPU time in
        the README.

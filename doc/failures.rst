@@ -137,3 +137,10 @@ Noise bench on the extracted array
    becomes xch1_o1) only where a deck spells them out, so with the array extracted every
    measurement failed with "bias equals what?". The deck now writes one block for each channel.
 
+CI over its 30 minutes
+   With the array extracted, the eight-setting retry list and segments of 16 judged conversions
+   after two warm-up conversions, the whole of CI took more than 30 minutes on 8 cores. Two runs in
+   five of up to 18 conversions stopped at their first setting. The segments now hold at most 8
+   (ramp) or 6 (decision) judged conversions after one warm-up conversion, so a stop costs less and
+   fewer runs stop.
+

@@ -7,7 +7,7 @@ from .spicerun import Setup
 
 OVERDRIVE_LSB = 0.25
 FAR_LSB = 1.5
-CASES_PER_RUN = 5
+CASES_PER_RUN = 3
 # strobe low this long before each case of the idle runs
 IDLE = 1e-3
 IDLE_CHANNELS = [1, 8, 15]

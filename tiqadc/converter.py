@@ -24,11 +24,12 @@ INPUT_EDGE = 10e-9
 PIN_CAPACITANCE = "1p"
 SOURCE_RESISTANCE = "1k"
 MAX_STEP = "1u"
-WARM_UP = 2
+WARM_UP = 1
 # simulated past the last conversion, so that its whole period lies inside the run
 TAIL = 0.5e-6
-# conversions of one ngspice run, each with its own warm-up
-SEGMENT = 16
+# judged conversions of one ngspice run. Two runs in five of up to 18 conversions stopped at their
+# first setting, so short runs lose less to a stop and its rerun.
+SEGMENT = 8
 # At reltol=1e-3 a kit flip-flop changed state with its clock low at ff, so the converter's
 # transients run at 1e-4. A stopped segment runs again with gear integration or tighter,
 # never looser.
@@ -212,7 +213,8 @@ def warm_up_note(run, log, schedule, data, vdd):
     if off:
         raise SimulationError(f"{run}: latches {off} are off their rails before the first judged strobe")
     start = "transient operating point" if fallback else "operating point"
-    return f"# {run}: {start}, every latch on a rail after {schedule.warm_up} warm-up conversions"
+    plural = "" if schedule.warm_up == 1 else "s"
+    return f"# {run}: {start}, every latch on a rail after {schedule.warm_up} warm-up conversion{plural}"
 
 
 def segments(levels, size=SEGMENT):

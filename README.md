@@ -171,8 +171,8 @@ the rise or 10 ns after the fall. A latch whose threshold lies within 0.25 LSB o
 out of that count, as of the code's judgement. unsettled_latches counts latch outputs off their rails after the
 two conversions at each level of the idle bench.
 
-The ramp and decision benches run their conversions in segments of at most 16 (ramp) or 10
-(decision), each after two warm-up conversions that are not judged, several segments at once
+The ramp and decision benches run their conversions in segments of at most 8 (ramp) or 6
+(decision), each after one warm-up conversion that is not judged, several segments at once
 (TIQ_JOBS, by default one for each core). A segment fails when a latch is still off its rails
 before its first judged strobe, and each segment's log line says whether ngspice found the
 operating point or fell back to a transient one. Power is averaged over the judged conversions. noise is an estimate from
