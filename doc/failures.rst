@@ -139,8 +139,10 @@ Noise bench on the extracted array
 
 CI over its 30 minutes
    With the array extracted, the eight-setting retry list and segments of 16 judged conversions
-   after two warm-up conversions, the whole of CI took more than 30 minutes on 8 cores. Two runs in
-   five of up to 18 conversions stopped at their first setting. The segments now hold at most 8
-   (ramp) or 6 (decision) judged conversions after one warm-up conversion, so a stop costs less and
-   fewer runs stop.
-
+   after two warm-up conversions, the whole of CI had not finished the converter's configuration
+   after 34 minutes on 8 cores, when it was stopped. Two runs in five of up to 18 conversions
+   stopped at their first setting. The segments now hold at most 8 (ramp) or 6 (decision) judged
+   conversions after one warm-up conversion, so a stop and its rerun cost less. At ss 1.08 V
+   -40 C the decision bench (one run of ``signoff sim``) then took 22.2 CPU-minutes of ngspice with
+   8 extra runs, most of them stops at the first strobe after the operating point, against 27.1
+   CPU-minutes with 10 extra runs in the stopped CI run.
