@@ -4,7 +4,7 @@ import re
 import sys
 
 from . import converter, measure
-from .spicerun import ROOT, Setup, SimulationError
+from .spicerun import ROOT, Setup
 
 FIGURES = ["i_low_track_ua", "i_low_hold_ua", "i_mid_track_ua", "i_mid_hold_ua", "i_high_track_ua",
            "i_high_hold_ua", "i_idle_ua", "unsettled_latches"]
@@ -25,25 +25,16 @@ def body():
 def main():
     setup = Setup("idle")
     deck = body() + "\n.end\n"
-    stops = []
     start = converter.children_cpu()
-    for again, options in enumerate(RETRY_OPTIONS):
-        try:
-            log = setup.run("idle", setup.preamble("* idle") + options + deck, MINUTES)
-            break
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            stops.append(converter.stop_note(options, str(error)))
-            if again == len(RETRY_OPTIONS) - 1:
-                raise SimulationError(f"idle {'; '.join(stops)}") from None
-            print(f"#   idle {stops[-1]}")
+    log, stops = converter.run_until_done(setup, "idle", setup.preamble("* idle"), deck, RETRY_OPTIONS, MINUTES)
+    for stop in stops:
+        print(f"#   idle {stop}")
     how = "transient operating point" if converter.FALLBACK.search(log) else "operating point"
     cpu_minutes = (converter.children_cpu() - start) / 60
     print(f"# idle: {how}, {cpu_minutes:.1f} CPU-minutes of ngspice")
     for name, value in zip(FIGURES, measure.printed(log, FIGURES)):
         print(f"{name} = {value:.6g}")
-    print(f"extra_runs = {again}")
+    print(f"extra_runs = {len(stops)}")
 
 
 if __name__ == "__main__":

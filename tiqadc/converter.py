@@ -159,19 +159,9 @@ def simulate(setup, name, segments, saves, minutes, gaps=None):
         schedule = Schedule.warmed(segments[index], gaps=(gaps or {}).get(index))
         data_file = f"{name}{index}.txt"
         deck = bench(schedule, saves, data_file)
-        # ngspice now and then stops with 'timestep too small' just after a strobe edge, in a state
-        # that a change of integration method or tolerance avoids. A stop at the last setting fails the bench.
-        stops = []
-        for again, options in enumerate(RETRY_OPTIONS):
-            try:
-                log = setup.run(f"{name}{index}", setup.preamble(f"* {name}, segment {index}") + options + deck, minutes)
-                break
-            except SimulationError as error:
-                if "timestep too small" not in str(error).lower():
-                    raise
-                stops.append(stop_note(options, str(error)))
-                if again == len(RETRY_OPTIONS) - 1:
-                    raise SimulationError(f"{name}{index} {'; '.join(stops)}") from None
+        title = setup.preamble(f"* {name}, segment {index}")
+        log, stops = run_until_done(setup, f"{name}{index}", title, deck, RETRY_OPTIONS, minutes)
+        again = len(stops)
         data = measure.read_wrdata(setup.folder / data_file, ["time", *saves])
         note = warm_up_note(f"{name}{index}", log, schedule, data, setup.vdd)
         return schedule, data, again, "\n".join([note, *(f"#   {name}{index} {stop}" for stop in stops)])
@@ -185,6 +175,23 @@ def simulate(setup, name, segments, saves, minutes, gaps=None):
     plural = "" if len(segments) == 1 else "s"
     print(f"# {name}: {len(segments)} segment{plural}, {JOBS} at a time, {cpu_minutes:.1f} CPU-minutes of ngspice")
     return [(schedule, data) for schedule, data, *_ in runs], sum(again for _, _, again, _ in runs)
+
+
+def run_until_done(setup, run, preamble, deck, settings, minutes):
+    """Run a deck at each setting in turn until one runs through. Returns its log and the stops.
+
+    ngspice now and then stops with 'timestep too small' just after a strobe edge, in a state that a
+    change of integration method or tolerance avoids. A stop at the last setting fails the bench.
+    """
+    stops = []
+    for options in settings:
+        try:
+            return setup.run(run, preamble + options + deck, minutes), stops
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            stops.append(stop_note(options, str(error)))
+    raise SimulationError(f"{run} {'; '.join(stops)}")
 
 
 def children_cpu():
