@@ -284,7 +284,7 @@ class FakeIdleSetup(FakeSetup):
 
 
 def test_idle_deck_keeps_its_measurements_and_drops_models_and_options():
-    deck = bench_idle.body()
+    deck = converter.deck_body("idle.sp")
     assert "print i_idle_ua" in deck and "unsettled_latches" in deck
     assert not re.search(r"(?im)^\.(lib|include|option|end\b|param vdd)", deck)
 

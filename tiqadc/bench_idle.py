@@ -1,10 +1,9 @@
 """Idle bench: benches/idle.sp under this corner's header, run again when ngspice stops."""
 
-import re
 import sys
 
 from . import converter, measure
-from .spicerun import ROOT, Setup
+from .spicerun import Setup
 
 FIGURES = ["i_low_track_ua", "i_low_hold_ua", "i_mid_track_ua", "i_mid_hold_ua", "i_high_track_ua",
            "i_high_hold_ua", "i_idle_ua", "unsettled_latches"]
@@ -16,15 +15,9 @@ RETRY_OPTIONS = [".option reltol=5e-5 method=gear\n", ".option reltol=5e-5\n", "
 MINUTES = 15
 
 
-def body():
-    """The deck without its title, models, cells, supply value and options."""
-    lines = (ROOT / "benches" / "idle.sp").read_text().splitlines()[1:]
-    return "\n".join(line for line in lines if not re.match(r"(?i)\.(lib|include|option|end\b|param\s+vdd\b)", line))
-
-
 def main():
     setup = Setup("idle")
-    deck = body() + "\n.end\n"
+    deck = converter.deck_body("idle.sp") + "\n.end\n"
     start = converter.children_cpu()
     log, stops = converter.run_until_done(setup, "idle", setup.preamble("* idle"), deck, RETRY_OPTIONS, MINUTES)
     for stop in stops:

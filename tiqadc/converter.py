@@ -238,14 +238,18 @@ def registered_code(data, schedule, index, vdd):
     return measure.code_from_bits([at(data["time"], data[f"v({name})"], when) for name in REGISTERED], vdd)
 
 
+def deck_body(name):
+    """A deck of benches/ without its title, models, cells, supply value and options."""
+    lines = (ROOT / "benches" / name).read_text().splitlines()[1:]
+    return "\n".join(line for line in lines if not re.match(r"(?i)\.(lib|include|option|end\b|param\s+vdd\b)", line))
+
+
 def dc_thresholds(setup, minutes=10):
     """The bank's DC thresholds: the bank deck, strobe held on, with this corner's header and cells.
 
     A DC sweep of the whole converter failed to converge at ss, where a latch and the kit
     flip-flops fold at a threshold, so the sweep runs on the bank alone.
     """
-    body = [line for line in (ROOT / "benches" / "bank.sp").read_text().splitlines()[1:]
-            if not re.match(r"(?i)\.(lib|include|end\b|param\s+vdd\b)", line)]
-    setup.run("bank", setup.preamble("* bank sweep for the thresholds") + "\n".join(body) + "\n.end\n", minutes)
+    setup.run("bank", setup.preamble("* bank sweep for the thresholds") + deck_body("bank.sp") + "\n.end\n", minutes)
     data = measure.read_wrdata(setup.folder / "bank.txt", ["v-sweep", *CHANNELS])
     return measure.thresholds(data["v-sweep"], [data[name] for name in CHANNELS], setup.vdd)

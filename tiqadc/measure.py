@@ -250,7 +250,8 @@ def judged_channels(v, thr, margin_lsb=0.25):
     if margin < 0:
         raise MeasureError(f"margin_lsb must not be negative, got {margin:g}")
     # benches place inputs exactly at the margin, so rounding must not drop them
-    return [k for k, level in enumerate(thr) if abs(v - level) >= (margin - 1e-9) * lsb(thr)]
+    reach = (margin - 1e-9) * lsb(thr)
+    return [k for k, level in enumerate(thr) if abs(v - level) >= reach]
 
 
 def code_from_bits(bits, vdd):
