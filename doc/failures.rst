@@ -146,6 +146,7 @@ CI over its 30 minutes
    -40 C the decision bench (one run of ``signoff sim``) then took 22.2 CPU-minutes of ngspice with
    8 extra runs, most of them stops at the first strobe after the operating point, against 27.1
    CPU-minutes with 10 extra runs in the stopped CI run.
+
 Planted fault missed with the array drawn
    The swapped-channels fault patches the schematic of the array. Once the converter simulated the
    extracted layout, which was drawn before the patch, the fault no longer moved any figure, and the
