@@ -1,7 +1,7 @@
 * tiq_adc top level
 .subckt tiq_adc vin smp stb b0 b1 b2 b3 vdd vss
 
-xclkbuf smp stb smp_t smp_c en en_b vdd vss tiq_clkbuf
+xclkbuf smp stb smp_t smp_c en en_b en_w vdd vss tiq_clkbuf
 xsample vin vh smp_t smp_c vdd vss tiq_sample
 
 xarray vh en en_b
@@ -9,22 +9,22 @@ xarray vh en en_b
 + tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15
 + vdd vss tiq_array
 
-* latches
-xlatch1 t1 tb1 en en_b q1 qb1 vdd vss tiq_latch
-xlatch2 t2 tb2 en en_b q2 qb2 vdd vss tiq_latch
-xlatch3 t3 tb3 en en_b q3 qb3 vdd vss tiq_latch
-xlatch4 t4 tb4 en en_b q4 qb4 vdd vss tiq_latch
-xlatch5 t5 tb5 en en_b q5 qb5 vdd vss tiq_latch
-xlatch6 t6 tb6 en en_b q6 qb6 vdd vss tiq_latch
-xlatch7 t7 tb7 en en_b q7 qb7 vdd vss tiq_latch
-xlatch8 t8 tb8 en en_b q8 qb8 vdd vss tiq_latch
-xlatch9 t9 tb9 en en_b q9 qb9 vdd vss tiq_latch
-xlatch10 t10 tb10 en en_b q10 qb10 vdd vss tiq_latch
-xlatch11 t11 tb11 en en_b q11 qb11 vdd vss tiq_latch
-xlatch12 t12 tb12 en en_b q12 qb12 vdd vss tiq_latch
-xlatch13 t13 tb13 en en_b q13 qb13 vdd vss tiq_latch
-xlatch14 t14 tb14 en en_b q14 qb14 vdd vss tiq_latch
-xlatch15 t15 tb15 en en_b q15 qb15 vdd vss tiq_latch
+* latches, written by the late enable
+xlatch1 t1 tb1 en_w en_b q1 qb1 vdd vss tiq_latch
+xlatch2 t2 tb2 en_w en_b q2 qb2 vdd vss tiq_latch
+xlatch3 t3 tb3 en_w en_b q3 qb3 vdd vss tiq_latch
+xlatch4 t4 tb4 en_w en_b q4 qb4 vdd vss tiq_latch
+xlatch5 t5 tb5 en_w en_b q5 qb5 vdd vss tiq_latch
+xlatch6 t6 tb6 en_w en_b q6 qb6 vdd vss tiq_latch
+xlatch7 t7 tb7 en_w en_b q7 qb7 vdd vss tiq_latch
+xlatch8 t8 tb8 en_w en_b q8 qb8 vdd vss tiq_latch
+xlatch9 t9 tb9 en_w en_b q9 qb9 vdd vss tiq_latch
+xlatch10 t10 tb10 en_w en_b q10 qb10 vdd vss tiq_latch
+xlatch11 t11 tb11 en_w en_b q11 qb11 vdd vss tiq_latch
+xlatch12 t12 tb12 en_w en_b q12 qb12 vdd vss tiq_latch
+xlatch13 t13 tb13 en_w en_b q13 qb13 vdd vss tiq_latch
+xlatch14 t14 tb14 en_w en_b q14 qb14 vdd vss tiq_latch
+xlatch15 t15 tb15 en_w en_b q15 qb15 vdd vss tiq_latch
 
 xencoder q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15

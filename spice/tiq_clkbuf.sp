@@ -1,5 +1,5 @@
 * clock buffers of the tiq converter
-.subckt tiq_clkbuf smp stb smp_t smp_c en en_b vdd vss
+.subckt tiq_clkbuf smp stb smp_t smp_c en en_b en_w vdd vss
 
 * sample switch, true phase
 xsmp_in_n smp_b smp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the kit buffer
@@ -25,5 +25,22 @@ xen_b_2_n en_b_2 en_b_1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ taper of thre
 xen_b_2_p en_b_2 en_b_1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xen_b_n en_b en_b_2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ 0.3 pF, matched to en
 xen_b_p en_b en_b_2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+
+* late write enable for the latches
+* en_w rises 15 ns after en at typical (12 to 22 ns over the specification's ranges), after the
+* channels' glitch at the rise has passed. The large input pMOS of the upper channels keeps its
+* drain at vdd while the strobe is low, that charge lands on o1 at the rise, and with 0.25 LSB of
+* overdrive t took up to 10 ns at ss to recover. en_w falls 1 to 3 ns after en, while the channels'
+* keepers already hold t, so latch and channel keep the same answer. One delay serves all fifteen
+* latches, so they are written at one instant and only one slow edge draws crossover current.
+xdelay_n en_d en vss vss sg13_lv_nmos w=0.15u l=6u ng=1 $ slow pull-down sets the delay
+xdelay_p en_d en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xdelay_c vdd en_d vdd vdd sg13_lv_pmos w=4u l=3u ng=1 $ gate capacitor, no gate leakage while idle
+xen_w_1_n en_w_1 en_d vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, on the slow edge
+xen_w_1_p en_w_1 en_d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xen_w_2_n en_w_2 en_w_1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xen_w_2_p en_w_2 en_w_1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xen_w_n en_w en_w_2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ thirty 1 um write gates
+xen_w_p en_w en_w_2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 
 .ends tiq_clkbuf

@@ -254,6 +254,30 @@ def test_strobe_source_pulses_once_per_conversion():
     assert np.interp(schedule.hold(schedule.warm_up + 1) - 0.5e-3, times, levels) == 0
 
 
+def test_strobe_points_hold_the_step_without_changing_the_pulse():
+    schedule = converter.Schedule.warmed([0.1, 0.5], gaps={1: 1e-3})
+    plain = [float(word) for word in schedule.pulses_pwl(0, 1, converter.HOLD_TO_STROBE, converter.STROBE).split()]
+    words = [float(word) for word in schedule.pulses_pwl(0, 1, converter.HOLD_TO_STROBE, converter.STROBE,
+                                                         1e-9, 30e-9).split()]
+    times, levels = np.array(words[0::2]), np.array(words[1::2])
+    assert np.all(np.diff(times) > 0)
+    grid = np.linspace(0, times[-1], 200001)
+    assert np.array_equal(np.interp(grid, times, levels), np.interp(grid, plain[0::2], plain[1::2]))
+    for index in range(len(schedule.levels)):
+        rise = schedule.strobe_rise(index)
+        inside = times[(times >= rise) & (times <= rise + 30e-9)]
+        assert inside[-1] > rise + 28.5e-9
+        assert np.diff(inside).max() <= 1e-9 * (1 + 1e-6)
+        assert not np.any((times > rise + 30e-9) & (times < schedule.strobe_fall(index) - 1e-9))
+
+
+def test_bench_steps_only_the_strobe():
+    deck = converter.bench(converter.Schedule.warmed([0.5]), ["v(vin)"], "data.txt")
+    counts = {line.split()[0]: len(line.split()) for line in deck.splitlines() if "PWL(" in line}
+    assert counts["vstb"] > counts["vsmp"] + 2 * 25
+    assert counts["vclk"] == counts["vsmp"]
+
+
 def test_a_stop_and_its_setting_are_printed(tmp_path, capsys):
     stop = ('ramp0: ngspice failed (doAnalyses: TRAN:  Timestep too small; time = 5.50684e-05, '
             'timestep = 1.25e-18: trouble with node "vin")')

@@ -27,6 +27,12 @@ MAX_STEP = "1u"
 WARM_UP = 1
 # simulated past the last conversion, so that its whole period lies inside the run
 TAIL = 0.5e-6
+# The latches' write enable switches 11 to 22 ns after the strobe rises. A step of 2 to 3 ns across
+# that edge stopped about two runs in five with 'timestep too small', and each stopped run ran through
+# with steps of at most 1 ns there. The strobe's source carries a point every STROBE_STEP over
+# its first STROBE_STEPPED, which holds ngspice to that step.
+STROBE_STEP = 1e-9
+STROBE_STEPPED = 30e-9
 # judged conversions of one ngspice run. Two runs in five of up to 18 conversions stopped at their
 # first setting, so short runs lose less to a stop and its rerun.
 SEGMENT = 8
@@ -91,12 +97,17 @@ class Schedule:
             points += [(start, self.levels[index - 1]), (start + INPUT_EDGE, self.levels[index])]
         return _pwl(points)
 
-    def pulses_pwl(self, idle, active, start, width):
-        """A pulse from each conversion's hold plus start, width long between the edges' middles."""
+    def pulses_pwl(self, idle, active, start, width, step=None, stepped=0.0):
+        """A pulse from each conversion's hold plus start, width long between the edges' middles.
+
+        With step, the pulse also has a point every step over its first stepped seconds.
+        """
         points = [(0.0, idle)]
         for index in range(len(self.levels)):
             begin = self.hold(index) + start
-            points += [(begin, idle), (begin + EDGE, active), (begin + width, active), (begin + width + EDGE, idle)]
+            inside = np.arange(begin + EDGE + step, begin + min(stepped, width - EDGE), step) if step else []
+            points += [(begin, idle), (begin + EDGE, active), *((time, active) for time in inside),
+                       (begin + width, active), (begin + width + EDGE, idle)]
         return _pwl(points)
 
 
@@ -116,7 +127,7 @@ def bench(schedule, saves, data_file):
         f"cpin vin 0 {PIN_CAPACITANCE}",
         "",
         "vsmp smp_in 0 PWL(" + _levels(schedule.pulses_pwl(1, 0, 0.0, CAPTURE - EDGE)) + ")",
-        "vstb stb_in 0 PWL(" + _levels(schedule.pulses_pwl(0, 1, HOLD_TO_STROBE, STROBE)) + ")",
+        "vstb stb_in 0 PWL(" + _levels(schedule.pulses_pwl(0, 1, HOLD_TO_STROBE, STROBE, STROBE_STEP, STROBE_STEPPED)) + ")",
         "vclk clk_in 0 PWL(" + _levels(schedule.pulses_pwl(0, 1, CAPTURE, period / 2)) + ")",
         "xbuf_smp smp smp_in vdd_bench 0 sg13g2_buf_1",
         "xbuf_stb stb stb_in vdd_bench 0 sg13g2_buf_1",
