@@ -67,13 +67,14 @@ CI.
      - bcs
      - fast passives with slow devices
 
-The figures below come from one run of ``make -k -j2 crossings`` with ``TIQ_JOBS=2``, on the commit
-"Open the latch's write stacks 14 to 21 ns after the rise, and leave latches within the judged
-margin out of the move count", with the array extracted. The bank gives the span, the largest
-\|DNL\| and the missing codes, the noise bench the worst channel's transition noise, the idle bench
-the largest supply current with the strobe low and the latches off their rails, and the decision
-bench the decision time, the wrong codes, the held error and the latch moves. The extra runs count
-the runs that ngspice stopped with "timestep too small" and that ran again at another setting.
+The figures below come from one run of ``make -k -j2 crossings``, with ``TIQ_JOBS`` at its default
+(the machine's 8 cores), on the commit "Share one late write enable among the latches, and hold the
+step to 1 ns over the strobe's first 30 ns", with the array extracted. The bank gives the span, the
+largest \|DNL\| and the missing codes, the noise bench the worst channel's transition noise, the
+idle bench the largest supply current with the strobe low and the latches off their rails, and the
+decision bench the decision time, the wrong codes, the held error and the latch moves. The extra
+runs count the runs that ngspice stopped with "timestep too small" and that ran again at another
+setting.
 
 .. list-table:: Results at the crossings
    :header-rows: 1
@@ -96,116 +97,116 @@ the runs that ngspice stopped with "timestep too small" and that ran again at an
      - 0.033
      - 0
      - 0.0019
-     - 0.00271
+     - 0.00269
      - 0
-     - 0
+     - 1
      - 13.0
      - 0
      - 0.074
      - 0
-     - 12
+     - 3
    * - ff_1p08V_85C
      - 0.381
      - 0.030
      - 0
      - 0.0024
-     - 0.452
+     - 0.41
      - 0
      - 0
-     - 20.8
+     - 21.1
      - 0
      - 0.074
      - 0
-     - 7
+     - 0
    * - sf_1p08V_m40C
      - 0.255
      - 0.045
      - 0
      - 0.0023
-     - 0.00548
+     - 0.00543
      - 0
-     - 2
-     - 14.7
+     - 1
+     - 14.2
      - 0
      - 0.085
      - 0
-     - 5
+     - 0
    * - fs_1p32V_m40C
      - 0.371
      - 0.057
      - 0
      - 0.0017
-     - 0.0076
+     - 0.00748
      - 0
-     - 2
-     - 11.8
+     - 1
+     - 11.9
      - 0
      - 0.079
      - 0
-     - 11
+     - 6
    * - tt_1p08V_m40C
      - 0.252
      - 0.030
      - 0
      - 0.0025
-     - 0.00359
+     - 0.00355
      - 0
      - 0
-     - 16.3
+     - 15.8
      - 0
      - 0.084
      - 0
-     - 6
+     - 0
    * - tt_1p32V_m40C
      - 0.374
      - 0.047
      - 0
      - 0.0017
-     - 0.00839
+     - 0.00831
      - 0
      - 0
-     - 12.1
+     - 12.2
      - 0
      - 0.080
      - 0
-     - 11
+     - 3
    * - ff_1p32V_m40C_wcs
      - 0.418
      - 0.080
      - 0
      - 0.0015
-     - 0.0264
+     - 0.0259
      - 0
      - 0
-     - stopped
-     - stopped
-     - stopped
-     - stopped
-     - stopped
+     - 11.8
+     - 0
+     - 0.073
+     - 0
+     - 2
    * - ss_1p08V_85C_bcs
      - 0.306
      - 0.052
      - 0
      - 0.0030
-     - 0.0124
+     - 0.0117
      - 0
      - 0
      - 23.7
      - 0
      - 0.072
      - 0
-     - 10
+     - 0
 
-Every bench that ran met the rows that the five corners hold it to: no missing code, no wrong code,
-a held error under 0.1 LSB, no latch move, and an idle current under 1 uA. The decision time stays
-under 40 ns at every crossing. It is longest at ff 1.08 V 85 C (20.8 ns), where the latch's late
-write enable is slowest, and not where the channels are slowest.
+Every bench met the rows that the five corners hold it to: no missing code, no wrong code, a held
+error under 0.1 LSB, no latch move, and an idle current under 1 uA. The decision time stays under
+40 ns at every crossing. It is longest at ss 1.08 V 85 C with fast resistors and capacitors
+(23.7 ns) and at ff 1.08 V 85 C (21.1 ns), where the late write enable is slowest, and not where
+the channels are slowest.
 
-At ff 1.32 V -40 C with slow resistors and capacitors one segment of the decision bench (segment 5)
-stopped with "timestep too small" at each of the eight settings of the retry list, at strobe edges
-between 5.06 us and 115.05 us, on the nodes vin, clk and xbuf_clk.net1. The bench gives no figure
-there, and the case is listed in ``signoff/pending``. The idle rows at that crossing are met.
-
-The stops look numerical, because their time and node move with every change of setting. They
-come most often at 1.32 V and -40 C, where the decision bench needed 11 or 12 extra runs at the
-other three crossings, against 5 to 10 at the crossings at 1.08 V.
+The decision bench at ff 1.32 V -40 C with slow resistors and capacitors, which had stopped in one
+segment at each of the eight settings of the retry list on the commit "Open the latch's write stacks
+14 to 21 ns after the rise, and leave latches within the judged margin out of the move count", ran
+through with two extra runs. All 14 extra runs of the decision bench at the crossings came at 1.32 V
+and -40 C. At fs 1.32 V -40 C six segments stopped at their first hold (5.001 us), just after the
+operating point, on the node stb, and ran through with gear. The other eight stops came at a
+strobe's rise, 50 ns after a hold, on smp, clk, vin or xdut.smp_t.

@@ -166,8 +166,8 @@ part that is not built yet. Its rule is written into that part's entry in ``sign
      - serious
      - A minimum-size tri-state keeper from t drives o1 while the strobe is low, and the second
        inverter and booster are ungated, so every node of a channel stays at its stored answer. The
-       latch opens its write stacks 14 to 21 ns after the rise, after the charge that the input
-       device's drain shares with o1 has passed.
+       latches' write stacks open on a late enable from tiq_clkbuf, 11 to 22 ns after the rise, after
+       the charge that the input device's drain shares with o1 has passed.
      - ``decision`` with cases after 1 ms with the strobe low (channels 1, 8 and 15 from each end)
        and ``latch_moves`` in ``decision`` and ``ramp`` (rows ``decision_latch_moves`` and
        ``ramp_latch_moves``, every corner). ``tests/test_measure.py`` (latch moves).

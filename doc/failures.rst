@@ -153,3 +153,22 @@ Planted fault missed with the array drawn
    last whole CI run failed its fault check. The fault now rebuilds the layout from the patched
    sizes. On a patched copy with the layout rebuilt, the bank at tt missed the monotonic row (one
    missing code).
+
+Runs that stopped at the write enable
+   With the fifteen late write enables in place, about two runs in five still stopped with "timestep
+   too small", and at tt the decision bench needed 8 extra runs for its 12 segments. The saved nodes
+   of stopped runs showed where: 11 to 15 ns after the strobe's rise, as the slow ramp of the write
+   delay reached the switching point of the inverter behind it, ngspice had grown its step to 2 to 3
+   ns. The next step failed to converge, and cutting it down to 1.25e-18 s never recovered. The node
+   that ngspice named (vin, smp, clk, xbuf_clk.net1) was a quiet one far from the event. The
+   trapezoidal rule also rang from step to step on the kit model's internal gate nodes, and neither
+   gear at 1e-4 nor a damped trapezoidal rule (xmu) avoided the stops. With a source point every 1
+   ns from 4 to 30 ns after each strobe's rise, all seven stopped runs that were tried ran through
+   at their first setting, and two decision segments at tt that had not stopped took 62 s and 60 s
+   against 68 s and 60 s without. The strobe's source in the converter's decks now carries a point
+   every 1 ns over its first 30 ns. The fifteen write delays also became one, in tiq_clkbuf, which
+   removed 66 devices. Each latch's slow ramp had drawn crossover current in its own inverter, and
+   the converter's power at tt fell by about a third (0.80 uW to 0.52 uW in one ramp at tt). After
+   both changes the decision bench at ss 1.08 V -40 C ran with no extra run in 16.1 CPU-minutes
+   (22.2 with 8 extra runs before), and the ramp there stopped twice in 16 segments, once 4 ns after
+   the first strobe's rise and once as the write enable fell.

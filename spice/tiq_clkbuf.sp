@@ -27,7 +27,7 @@ xen_b_n en_b en_b_2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ 0.3 pF, matched to 
 xen_b_p en_b en_b_2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * late write enable for the latches
-* en_w rises 15 ns after en at typical (12 to 22 ns over the specification's ranges), after the
+* en_w rises 15 ns after en at typical (11 to 22 ns over the specification's ranges), after the
 * channels' glitch at the rise has passed. The large input pMOS of the upper channels keeps its
 * drain at vdd while the strobe is low, that charge lands on o1 at the rise, and with 0.25 LSB of
 * overdrive t took up to 10 ns at ss to recover. en_w falls 1 to 3 ns after en, while the channels'

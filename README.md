@@ -10,7 +10,7 @@ and draws current only during 50 ns of each 10 us conversion. All devices are sg
 ```
             smp ─┐                           stb ─┐
                  ▼                                 ▼
-           ┌───────────┐ smp_t, smp_c     ┌──────────────┐ en, en_b
+           ┌───────────┐ smp_t, smp_c     ┌──────────────┐ en, en_b, en_w
            │ tiq_clkbuf│─────────┐        │  (tiq_clkbuf)│────────────┬──────────────┐
            └───────────┘         ▼        └──────────────┘            ▼              ▼
 vin ──────────────────────► ┌──────────┐ vh ┌──────────────────┐ t1..t15  ┌──────────────┐ q1..q15  ┌─────────────┐
@@ -28,10 +28,10 @@ converter simulates its extracted netlist.
 
 | Block | Contents |
 |---|---|
-| tiq_clkbuf | inverter chains for the sample switch (smp_t, smp_c) and for the strobe (en for footers and latches, en_b for headers) |
+| tiq_clkbuf | inverter chains for the sample switch (smp_t, smp_c) and for the strobe (en for footers, en_b for headers), and the latches' late write enable en_w, which rises 11 to 22 ns after en over the specification's ranges (15 ns at typical) and falls 1 to 3 ns after it |
 | tiq_sample | 8/16 um transmission gate with half-size dummies on vh, 20 pF cap_cmim hold capacitor (five 4 pF plates) |
 | tiq_array | fifteen channels and a dummy at each end. A channel is a ratioed first inverter with drain-side gating, an unratioed second inverter and a two-inverter gain booster. A minimum-size tri-state keeper from t holds the first inverter's output while the strobe is low, so every node of a channel stays at the answer that its latch stores |
-| tiq_latch | cross-coupled latch, written through nMOS stacks that open 14 to 21 ns after en rises and close 1 to 2.5 ns after it falls, so a channel's glitch at the rise never reaches the latch |
+| tiq_latch | cross-coupled latch, written through nMOS stacks that open while en_w is high, so a channel's glitch at the strobe's rise never reaches the latch |
 | tiq_encoder | thermometer to binary by 2:1 transmission-gate multiplexers, buffered outputs |
 
 ## Ports
