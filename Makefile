@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit rules signoff ramp layout layout-plot crossings clean
+.PHONY: all test unit rules signoff ramp layout layout-plot crossings clean FORCE
 
 all: build/ramp_codes.png
 
@@ -19,12 +19,20 @@ unit:
 rules: build/gds/tiq_array.gds
 	$(PYTHON) -m layout.rules $<
 
+# the configurations run side by side, each into its own log, printed in turn once all have ended
+SIGNOFF_LOGS = $(CONFIGS:signoff/%.toml=build/signoff-logs/%.log)
+
 signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
-	  signoff run $$config || exit $$?; \
-	done
+	@mkdir -p build/signoff-logs
+	@status=0; $(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) $(SIGNOFF_LOGS) || status=$$?; \
+	  cat $(SIGNOFF_LOGS); exit $$status
+
+build/signoff-logs/%.log: FORCE
+	@signoff run signoff/$*.toml > $@ 2>&1
+
+FORCE:
 
 layout: build/gds/tiq_array.gds
 

@@ -172,3 +172,13 @@ Runs that stopped at the write enable
    both changes the decision bench at ss 1.08 V -40 C ran with no extra run in 16.1 CPU-minutes
    (22.2 with 8 extra runs before), and the ramp there stopped twice in 16 segments, once 4 ns after
    the first strobe's rise and once as the write enable fell.
+
+Bank sweeps from a transient operating point
+   In the CI run on the commit "Record the crossings with the shared write enable, and drop the
+   crossing decision from the open items", the bank's DC sweep of two of the 20 mismatch seeds at tt
+   (11 and 15) found no operating point by gmin or source stepping and started from ngspice's
+   transient fallback. signoff noted it, but the bank's own figures did not say so. Every channel
+   output was on its rail at the first point of both sweeps, so the thresholds were sound. The bank's
+   figures and the converter's own threshold sweep now print how the sweep started, and fail a sweep
+   that started from the fallback with any channel output off its rail at the first point.
+

@@ -92,7 +92,9 @@ def test_decision_starts_each_case_from_the_other_side():
 # bank figures
 
 def test_bank_figures_from_a_known_sweep():
-    figures = dict(line.split(" = ") for line in post_bank.figures(CASES / "bank_sweep.txt", 1.2))
+    lines = post_bank.figures(CASES / "bank_sweep.txt", 1.2)
+    assert lines[0] == "# bank: operating point"
+    figures = dict(line.split(" = ") for line in lines[1:])
     assert float(figures["thr1_v"]) == pytest.approx(0.42, abs=1e-4)
     assert float(figures["thr8_v"]) == pytest.approx(0.60, abs=1e-4)
     assert float(figures["span_v"]) == pytest.approx(0.35, abs=1e-4)
@@ -103,6 +105,42 @@ def test_bank_figures_from_a_known_sweep():
 def test_bank_fails_on_a_garbled_sweep():
     with pytest.raises(MeasureError):
         post_bank.figures(CASES / "wrdata_short_row.txt", 1.2)
+
+
+FALLBACK_LOG = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+
+
+def test_a_fallback_stands_with_every_channel_on_a_rail():
+    lines = post_bank.figures(CASES / "bank_sweep.txt", 1.2, FALLBACK_LOG)
+    assert lines[0] == "# bank: transient operating point, every channel on a rail at the first point"
+    assert "=" not in lines[0]
+
+
+def unsettled_sweep(tmp_path, channel, level):
+    rows = (CASES / "bank_sweep.txt").read_text().splitlines()
+    words = rows[1].split()
+    words[channel] = f"{level:.8e}"
+    rows[1] = "  ".join(words)
+    path = tmp_path / "bank.txt"
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_a_fallback_with_a_channel_at_mid_supply_fails(tmp_path):
+    path = unsettled_sweep(tmp_path, 5, 0.6)
+    with pytest.raises(MeasureError, match=r"channels \[5\]"):
+        post_bank.figures(path, 1.2, FALLBACK_LOG)
+    assert post_bank.figures(path, 1.2)[0] == "# bank: operating point"
+
+
+def test_the_bank_needs_its_ngspice_log(tmp_path, monkeypatch):
+    (tmp_path / "bank.txt").write_text((CASES / "bank_sweep.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(MeasureError, match="no ngspice log"):
+        post_bank.main()
+    (tmp_path / "run.log").write_text(FALLBACK_LOG)
+    post_bank.main()
 
 
 # noise figures

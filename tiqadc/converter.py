@@ -8,9 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import measure
+from . import measure, post_bank
 from .post_bank import CHANNELS
-from .spicerun import ROOT, SimulationError
+from .spicerun import FALLBACK, ROOT, SimulationError
 
 PERIOD = 10e-6
 HOLD_TO_STROBE = 50e-9
@@ -45,7 +45,6 @@ RETRY_OPTIONS = [f".option reltol={tolerance}{method}\n"
 JOBS = int(os.environ.get("TIQ_JOBS", str(os.cpu_count() or 4)))
 
 STOP = re.compile(r"time = (?P<time>[-+0-9.eE]+).*?node \"(?P<node>[^\"]+)\"")
-FALLBACK = re.compile(r"(?i)transient op started|source stepping failed")
 
 BITS = ["b0", "b1", "b2", "b3"]
 REGISTERED = ["q0", "q1", "q2", "q3"]
@@ -261,6 +260,7 @@ def dc_thresholds(setup, minutes=10):
     A DC sweep of the whole converter failed to converge at ss, where a latch and the kit
     flip-flops fold at a threshold, so the sweep runs on the bank alone.
     """
-    setup.run("bank", setup.preamble("* bank sweep for the thresholds") + deck_body("bank.sp") + "\n.end\n", minutes)
+    log = setup.run("bank", setup.preamble("* bank sweep for the thresholds") + deck_body("bank.sp") + "\n.end\n", minutes)
     data = measure.read_wrdata(setup.folder / "bank.txt", ["v-sweep", *CHANNELS])
+    print(post_bank.start_note(log, data, setup.vdd))
     return measure.thresholds(data["v-sweep"], [data[name] for name in CHANNELS], setup.vdd)

@@ -14,6 +14,10 @@ FAILURE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\
                      r"unable to open|no such vector|could not find a valid modelname|undefined parameter")
 
 
+# ngspice's fallback when gmin and source stepping both fail
+FALLBACK = re.compile(r"(?i)transient op started|source stepping failed")
+
+
 class SimulationError(RuntimeError):
     pass
 

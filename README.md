@@ -158,7 +158,7 @@ Python 3 with venv):
 ```
 make              # converts the 128-conversion ramp at typical and plots the code sequence into build/
 make test         # what CI runs: the unit tests, the layout and its rule checks, then signoff on
-                  # each configuration in signoff/
+                  # every configuration in signoff/, side by side, each log printed when all end
 make -j2 crossings  # the shortest benches at the crossings of the specification's ranges, outside CI
 make layout-plot  # redraws doc/tiq_array_layout.png
 ```
@@ -206,13 +206,18 @@ The ramp and decision benches run their conversions in segments of at most 8 (ra
 (decision), each after one warm-up conversion that is not judged, several segments at once
 (TIQ_JOBS, by default one for each core). A segment fails when a latch is still off its rails
 before its first judged strobe, and each segment's log line says whether ngspice found the
-operating point or fell back to a transient one. Power is averaged over the judged conversions. noise is an estimate from
+operating point or fell back to a transient one. The bank's DC sweep prints the same, and after a
+fallback it fails unless every channel output is on a rail at the first point. Power is averaged
+over the judged conversions. noise is an estimate from
 .noise, since ngspice has no periodic noise analysis.
 
 Every simulation runs at reltol=1e-4 or tighter, with a 1 us step limit in the transients. At 1e-3 a
-kit flip-flop changed state with its clock low at ff, which gave false code errors. ngspice now and
-then stops a transient with "timestep too small" just after a strobe edge, in a place that moves
-with any change of tolerance or method, most often at 1.32 V and -40 C. Such a segment is run again
+kit flip-flop changed state with its clock low at ff, which gave false code errors. The strobe's
+source in the converter's decks has a point every 1 ns over the strobe's first 30 ns, which holds
+ngspice to steps of 1 ns while the latches' write enable switches. Longer steps there stopped about
+two runs in five (doc/failures.rst). ngspice still now and then stops a transient with "timestep too
+small" at a hold or a strobe's rise, in a place that moves with any change of tolerance or method,
+most often at 1.32 V and -40 C. Such a segment is run again
 with the other integration method or a tighter tolerance, never a looser one: both methods at 1e-4,
 5e-5, 2e-5 and 1e-5 for the converter's segments, and five settings from 5e-5 down to 1e-5 for the
 idle deck. A stop at the last setting fails the bench. Each stop is printed with its setting, time
