@@ -142,10 +142,14 @@ CI over its 30 minutes
    after two warm-up conversions, the whole of CI had not finished the converter's configuration
    after 34 minutes on 8 cores, when it was stopped. Two runs in five of up to 18 conversions
    stopped at their first setting. The segments now hold at most 8 (ramp) or 6 (decision) judged
-   conversions after one warm-up conversion, so a stop and its rerun cost less. At ss 1.08 V
-   -40 C the decision bench (one run of ``signoff sim``) then took 22.2 CPU-minutes of ngspice with
-   8 extra runs, most of them stops at the first strobe after the operating point, against 27.1
-   CPU-minutes with 10 extra runs in the stopped CI run.
+   conversions after one warm-up conversion, so a stop and its rerun cost less. At ss 1.08 V -40 C
+   the decision bench (one run of ``signoff sim``) then took 22.2 CPU-minutes of ngspice with 8
+   extra runs, most of them stops at the first strobe after the operating point, against 27.1
+   CPU-minutes with 10 extra runs in the stopped CI run. The last CI run before the fixes of "Runs
+   that stopped at the write enable" still took 35 minutes up to the end of the converter's
+   configuration. After them, the whole of CI took 29.4 minutes on the commit "Record the crossings
+   with the shared write enable, and drop the crossing decision from the open items", and 28.8
+   minutes once the three configurations ran side by side.
 
 Planted fault missed with the array drawn
    The swapped-channels fault patches the schematic of the array. Once the converter simulated the

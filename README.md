@@ -81,25 +81,19 @@ vh bus, and LVS must catch it.
 
 ## Results
 
-The extracted figures come from the last run of `bash .ci/run`, on commit "Run the transients in
-segments of 8 (ramp) and 6 (decision) judged conversions after one warm-up conversion", in a fresh
-clone with an empty HOME on an 8-core machine. It stopped after 35 minutes, within
-`signoff/tiq_adc.toml`, with `SIGNOFF FAIL`: every row that is built was met with the array
-extracted, and only the rows listed in `signoff/pending` failed, but the converter's planted fault
-(channels 7 and 8 exchanged) was not caught. The patch changed the schematic while the converter
-simulated the layout drawn before it. The fault now rebuilds the layout from the patched sizes.
-On a copy with the patch applied and the layout rebuilt, `signoff sim signoff/tiq_adc.toml bank
---corner tt_1p20V_27C` missed the monotonic row (one missing code, DNL 2.0 LSB). The fault check of
-`signoff run` itself was started on the final commit and stopped unfinished for lack of time. That CI run did not reach `signoff/tiq_array.toml` and `signoff/tiq_crossings.toml`,
-which were run on their own on the final commit and both ended in `SIGNOFF PASS`. The whole of CI
-was not run again on the final commit. Only `SIGNOFF PASS` is signed off.
+The extracted figures come from the last run of `bash .ci/run`, on commit "Check the bank's sweeps
+that start from a transient operating point, and run the sign-off configurations side by side", in
+a fresh clone with an empty HOME on an 8-core machine. It took 28.8 minutes. `signoff/tiq_adc.toml`
+ended in `SIGNOFF OPEN`: every row that is built was met with the array extracted, the planted fault
+(channels 7 and 8 exchanged) was caught, and only the rows of the model, the sequencer and its flow,
+which are not built yet, stayed open as listed in `signoff/pending`. `signoff/tiq_array.toml` and
+`signoff/tiq_crossings.toml` ended in `SIGNOFF PASS`. Only `SIGNOFF PASS` is signed off.
 
 The schematic figures come from `signoff sim signoff/tiq_adc.toml bank noise idle decision ramp
---schematic -j 2` with TIQ_JOBS=2, on commit "Open the latch's write stacks 14 to 21 ns after the
-rise, and leave latches within the judged margin out of the move count". Its circuits are those of
-the CI run, but its transients ran in segments of 16 (ramp) and 10 (decision) conversions after two
-warm-up conversions. Where the two runs differ, a cell gives the extracted figure first and the
-schematic one after the slash.
+--schematic -j 2` with TIQ_JOBS=4, on commit "Share one late write enable among the latches, and
+hold the step to 1 ns over the strobe's first 30 ns", whose circuits and decks are those of the CI
+run. Where the two runs differ, a cell gives the extracted figure first and the schematic one after
+the slash.
 
 | Figure | Limit | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C | sf 1.32 V 85 C | fs 1.08 V 85 C |
 |---|---|---|---|---|---|---|
@@ -112,43 +106,44 @@ schematic one after the slash.
 | ramp code errors | 0 (the project's row at every corner) | 0 | 0 | 0 | 0 | 0 |
 | ramp sequence faults | 0 | 0 | 0 | 0 | 0 | 0 |
 | ramp latch moves | 0 (the project's row) | 0 | 0 | 0 | 0 | 0 |
-| average power at 100 kS/s (uW) | at most 10 at tt | 0.802 / 0.763 | 0.383 / 0.352 | 2.23 / 2.18 | 1.38 / 1.33 | 0.639 / 0.608 |
-| charge per conversion (pC) |  | 6.68 / 6.36 | 3.55 / 3.26 | 16.9 / 16.5 | 10.4 / 10.1 | 5.91 / 5.63 |
-| decision time, 0.25 LSB overdrive (ns) | at most 40 at ss | 16.3 / 16.2 | 24.9 / 21.7 | 19.5 | 20.5 / 20.4 | 21.7 / 21.5 |
+| average power at 100 kS/s (uW) | at most 10 at tt | 0.524 / 0.485 | 0.220 / 0.188 | 1.52 / 1.48 | 0.907 / 0.861 | 0.418 / 0.387 |
+| charge per conversion (pC) |  | 4.36 / 4.04 | 2.03 / 1.74 | 11.5 / 11.2 | 6.87 / 6.52 | 3.87 / 3.58 |
+| decision time, 0.25 LSB overdrive (ns) | at most 40 at ss | 16.4 / 16.3 | 24.3 / 21.2 | 19.9 | 20.8 | 21.8 / 21.7 |
 | decision cases wrong at the strobe's fall | 0 (the project's row) | 0 | 0 | 0 | 0 | 0 |
 | held error, vin at sampling to vh at decision (LSB) | at most 0.1 (the project's row) | 0.074 / 0.071 | 0.077 / 0.074 | 0.075 / 0.074 | 0.067 / 0.065 | 0.065 / 0.062 |
 | decision latch moves | 0 (the project's row) | 0 | 0 | 0 | 0 | 0 |
-| kick on vh, decision bench (mV) |  | 1.89 / 1.83 | 1.20 / 1.14 | 2.69 / 2.62 | 2.25 / 2.18 | 1.59 / 1.53 |
-| supply current, strobe low (uA) | at most 1 at ff (the project's row: every corner) | 0.0142 / 0.0144 | 0.00117 / 0.00115 | 0.553 / 0.555 | 0.147 / 0.148 | 0.112 |
+| kick on vh, decision bench (mV) |  | 1.89 / 1.83 | 1.20 / 1.14 | 2.69 / 2.62 | 2.25 / 2.17 | 1.59 / 1.53 |
+| supply current, strobe low (uA) | at most 1 at ff (the project's row: every corner) | 0.0136 / 0.0137 | 0.00116 / 0.00114 | 0.508 / 0.510 | 0.141 / 0.142 | 0.0988 / 0.0990 |
 | latches off their rails after idle conversions | 0 (the project's row) | 0 | 0 | 0 | 0 | 0 |
 | transition noise, estimate (LSB rms) | at most 0.1 | 0.0022 | 0.0028 / 0.0029 | 0.0019 | 0.0020 / 0.0021 | 0.0027 |
 
 Over 20 mismatch seeds at tt and at ss 1.08 V -40 C the bank had no missing code, and its largest
-\|DNL\| was 0.208 LSB at tt and 0.384 LSB at ss with the array extracted (0.235 and
-0.367 LSB on the schematic). The limit is 0.75 LSB.
+\|DNL\| was 0.270 LSB at tt and 0.413 LSB at ss with the array extracted (0.242 and 0.410 LSB on
+the schematic). The limit is 0.75 LSB. The seeds draw in netlist order, so the fewer devices of the
+shared write enable give each seed other draws than in earlier runs. Two of the sweeps at tt
+(seeds 11 and 15) started from ngspice's transient operating point, with every channel output on
+its rail at the first point.
 
-In `signoff run signoff/tiq_array.toml` on the final commit, which ended in `SIGNOFF PASS`, the
-drawn array was DRC clean in the kit's KLayout deck, matched its schematic in LVS, and gave a DNL of
-at most 0.050 LSB over the five corners with the array alone. The planted layout fault was caught
-by LVS in that run. The project's own LU.b and wide-metal checks found no violation (`make rules`
-in the CI run).
-The results at the crossings of the specification's ranges are in doc/crossings.rst.
+In the same CI run `signoff/tiq_array.toml` found the drawn array DRC clean in the kit's KLayout
+deck and matched to its schematic in LVS, gave a DNL of at most 0.050 LSB over the five corners with
+the array alone, and caught the planted layout fault by LVS. The project's own LU.b and wide-metal
+checks found no violation (`make rules`). The results at the crossings of the specification's ranges
+are in doc/crossings.rst.
 
 The code sequence of the ramp at typical, from the same CI run (extracted array):
 
 ![ramp codes](doc/ramp_codes.png)
 
-CPU time of ngspice for each bench, from the same CI run for the command benches (each prints its
-own) and from single runs of `signoff sim` on this machine for the decks, with extra runs after a
-stop in parentheses:
+CPU time of ngspice for each command bench in the same CI run, as each bench prints it, with the
+extra runs after a stop in parentheses. The configurations and benches ran side by side, so these
+times include the slowdown of a loaded machine. The bank and noise decks are single ngspice runs
+whose time signoff does not print.
 
 | Bench | tt 1.2 V 27 C | ss 1.08 V -40 C | ff 1.32 V 85 C |
 |---|---|---|---|
-| bank (s) | 23 | 40 | 21 |
-| noise (s) | 24 | 37 | 20 |
-| idle (min) | 2.0 (0) | 2.6 (0) | 2.0 (0) |
-| decision (min) | 23.5 (8) | 27.0 (8) | 17.1 (1) |
-| ramp (min) | 17.7 (0) | 27.2 (4) | 19.4 (0) |
+| idle (min) | 1.6 (0) | 1.9 (0) | 1.7 (0) |
+| decision (min) | 13.9 (1) | 16.2 (0) | 13.5 (0) |
+| ramp (min) | 18.2 (1) | 22.9 (2) | 20.7 (2) |
 
 ## Use
 
@@ -245,13 +240,9 @@ eight crossings of the specification's ranges that the five corners leave out (s
 
 `signoff/pending` lists what is not built or not met, and `make test` prints it. Not built yet: the
 model, the sequencer with its bench, reset test and flow, the 1 MS/s ramp with the sample switch's
-option for 1 MS/s, the model's and the logic's planted faults, and the datasheet. Not met:
-
-- CI's time. The whole of `.ci/run` takes longer than the 30 minutes that it aims at on 8 cores
-  (see Results). About two ngspice runs in five stop with "timestep too small" at least once and run
-  again, which costs a large share of the CPU time.
-- The decision bench at the crossing ff 1.32 V -40 C with slow resistors and capacitors, where one
-  segment stopped at all eight settings of the retry list (doc/crossings.rst).
+option for 1 MS/s, the model's and the logic's planted faults, and the datasheet. Every row that is
+built is met at every corner that it names, and the whole of CI took 28.8 minutes on 8 cores, within
+its 30 minutes (see Results).
 
 A find outside the project: the kit's KLayout deck checks the wide-metal spacing with shielding.
 Where a wide region shares edges with the lines, KLayout can drop real pairs depending on the order
