@@ -119,8 +119,9 @@ the slash.
 
 Over 20 mismatch seeds at tt and at ss 1.08 V -40 C the bank had no missing code, and its largest
 \|DNL\| was 0.270 LSB at tt and 0.413 LSB at ss with the array extracted (0.242 and 0.410 LSB on
-the schematic). The limit is 0.75 LSB. The seeds draw in netlist order, so the fewer devices of the
-shared write enable give each seed other draws than in earlier runs. Two of the sweeps at tt
+the schematic). The limit is 0.75 LSB. Earlier runs, with the same array, gave 0.208 and 0.384 LSB
+extracted. The likely reason, which was not checked, is that the seeds draw in netlist order and the
+shared write enable removed devices from the netlist. Two of the sweeps at tt
 (seeds 11 and 15) started from ngspice's transient operating point, with every channel output on
 its rail at the first point.
 
