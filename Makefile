@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit rules signoff ramp layout layout-plot crossings clean FORCE
+.PHONY: all test unit rules signoff ramp layout layout-plot crossings flow logic thresholds clean FORCE
 
 all: build/ramp_codes.png
 
@@ -33,6 +33,18 @@ build/signoff-logs/%.log: FORCE
 	@signoff run signoff/$*.toml > $@ 2>&1
 
 FORCE:
+
+# the threshold table of the sequencer's testbench, from the threshold model at typical
+thresholds:
+	$(PYTHON) -m tiqadc.bench_model --table tests/cases/thresholds_tt.txt
+
+# the sequencer's testbench and reset test in Icarus, logs in build/logic
+logic:
+	$(PYTHON) -m tiqadc.bench_logic
+
+# the sequencer through the stock OpenROAD flow into build/flow, with its slack and violations
+flow:
+	$(PYTHON) -m tiqadc.bench_flow
 
 layout: build/gds/tiq_array.gds
 

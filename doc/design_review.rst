@@ -63,7 +63,9 @@ part that is not built yet. Its rule is written into that part's entry in ``sign
      - serious
      - The model characterises each device at its own size with its drain free and its gating device
        in series, and includes the second inverter.
-     - Pending with the model (row ``model_agreement``).
+     - ``model`` at all five corners (row ``model_agreement``), which prints each channel's difference
+       from the bank's DC sweep. ``tests/test_model.py`` (the solution of two square-law stacks, a
+       swapped pair of stacks that must fail). The planted fault ``tests/faults/wrong_length.patch``.
    * - 7
      - A noise bench biased at the threshold from a 0.5 mV sweep sat at a rail and read volts of
        input noise.
@@ -84,12 +86,18 @@ part that is not built yet. Its rule is written into that part's entry in ``sign
      - serious
      - Reset holds smp high and stb low, the first hold comes a full track time after enable, inputs
        from the core are synchronised and act at the period boundary.
-     - Pending with the logic (rows ``logic_bench``, ``logic_reset``).
+     - ``logic`` (rows ``logic_bench`` and ``logic_reset``). The testbench moves enable (both edges),
+       fast and clear in every cycle of both periods, drops enable during a strobe, and tries count 0,
+       1 and 2 and low above high. The reset test checks every output against its reset value with the
+       clock stopped and the inputs unknown, with the clock running, and with reset during a strobe.
+       The planted fault ``tests/faults/stb_two_cycles.patch``.
    * - 10
      - The logic bench has no thresholds in a clean clone.
      - serious
      - A fixed threshold table in tests/cases, written by the model and committed with its generator.
-     - Pending with the logic.
+     - ``tests/cases/thresholds_tt.txt``, written by ``python3 -m tiqadc.bench_model --table`` (``make
+       thresholds``). The converter model reads it and fails on a missing, short, long or garbled
+       table (``tests/test_logic.py``). ``logic`` runs in a clean clone in CI.
    * - 11
      - The charge budget was 15 times too high, and a 1/2 um switch leaves about 1 LSB at 1 MS/s.
      - minor (stretch)
@@ -113,7 +121,8 @@ part that is not built yet. Its rule is written into that part's entry in ``sign
      - A second inverter that copies the first did not switch within the strobe at ss.
      - serious
      - The second inverter is unratioed and sized for speed. The model includes it.
-     - ``decision`` at ss. The model's part is pending.
+     - ``decision`` at ss. The model solves the first inverter at the trip level of the second
+       inverter and the booster together (``model`` prints ``trip_v``).
    * - 15
      - Transient runs stopped with "timestep too small" at the bare node behind the 1 kohm source.
      - minor
@@ -145,13 +154,16 @@ part that is not built yet. Its rule is written into that part's entry in ``sign
      - serious
      - The core writes window, count and fast together. At the period boundary the group is loaded
        only when two successive synchronised samples of all its bits agree.
-     - Pending with the logic.
+     - ``logic``: window bits crossing with up to 45 ns of skew between them, 7 to 8 and back for
+       both low and high in both bit orders. The testbench fails if a result is ever judged against a
+       mix of two writes.
    * - R3
      - It was undefined whether wake returns after a clear while the value stays outside the window.
      - serious
      - A clear restarts the outside-window count, so wake returns after count further results
        outside. A wake raised in the same cycle as a clear wins.
-     - Pending with the logic.
+     - ``logic``: clears in every cycle at both rates with every count, and clears in the cycle of a
+       new wake.
    * - 18
      - At reltol=1e-3 the kit flip-flop of b2 changed state with its clock low, 56 ns after its hold,
        in a ramp segment at ff 1.32 V 85 C (3 code errors, 5 sequence faults).
