@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit rules signoff ramp layout layout-plot crossings flow logic thresholds clean FORCE
+.PHONY: all test unit rules signoff ramp layout layout-plot crossings flow cosim logic thresholds clean FORCE
 
 all: build/ramp_codes.png
 
@@ -45,6 +45,11 @@ logic:
 # the sequencer through the stock OpenROAD flow into build/flow, with its slack and violations
 flow:
 	$(PYTHON) -m tiqadc.bench_flow
+
+# the whole converter at typical with the sequencer's RTL in Icarus as its clock and strobe source,
+# outside CI (codes in build/cosim/codes.txt)
+cosim:
+	$(PYTHON) -m tiqadc.cosim
 
 layout: build/gds/tiq_array.gds
 

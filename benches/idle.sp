@@ -37,7 +37,8 @@ xbuf_smp smp smp_in vdd_bench 0 sg13g2_buf_1
 xbuf_stb stb stb_in vdd_bench 0 sg13g2_buf_1
 xbuf_clk clk clk_in vdd_bench 0 sg13g2_buf_1
 
-xdut vin smp stb b0 b1 b2 b3 vdd 0 tiq_adc
+* 100 kS/s, fast tied low
+xdut vin smp stb 0 b0 b1 b2 b3 vdd 0 tiq_adc
 xflop0 q0 clk b0 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 xflop1 q1 clk b1 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 xflop2 q2 clk b2 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1

@@ -26,7 +26,9 @@ part that is not built yet. Its rule is written into that part's entry in ``sign
      - Drain-side gating: the gating devices sit between each first-inverter device's drain and the
        output. The hold capacitor is sized from the kick that remains.
      - ``decision`` and ``ramp`` print ``kick_mv``. ``decision`` converts each case after a conversion
-       at the far end of the range. ``ramp_typical`` holds the code errors at zero.
+       at the far end of the range. ``ramp_typical`` holds the code errors at zero. At 1 MS/s
+       ``ramp_fast`` prints ``kick_mv`` and ``held_error_lsb``. The decision cases are not run at 1
+       MS/s.
    * - 2
      - A decision time taken as "within 10% of the final rail" reads 0 ns for a channel that never
        moves, and a shifted but ordered ramp has no sequence fault.
@@ -101,8 +103,11 @@ part that is not built yet. Its rule is written into that part's entry in ``sign
    * - 11
      - The charge budget was 15 times too high, and a 1/2 um switch leaves about 1 LSB at 1 MS/s.
      - minor (stretch)
-     - Charge budgeted at about 9 pC, a 4/8 um switch for 1 MS/s.
-     - ``ramp`` prints ``charge_pc``. ``ramp_fast`` is pending.
+     - Charge budgeted at about 9 pC. The 8/16 um switch serves 100 kS/s, and a 12/24 um switch
+       beside it, enabled by the fast pin, serves 1 MS/s.
+     - ``ramp`` and ``ramp_fast`` print ``charge_pc``. Steps from either end of the range to every
+       level in it settled to 0.003 LSB in 0.8 us at every corner with the wide switch, against 0.20
+       LSB for the 8/16 um switch alone at ss, in decks of the sample block run outside CI.
    * - 12
      - A ramp with a 1 ns step limit runs for over an hour a corner.
      - serious for CI

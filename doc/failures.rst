@@ -186,3 +186,56 @@ Bank sweeps from a transient operating point
    figures and the converter's own threshold sweep now print how the sweep started, and fail a sweep
    that started from the fallback with any channel output off its rail at the first point.
 
+
+Unknown outputs read from a concatenation
+   The first reset test checked the sequencer's outputs with ``$isunknown`` on one concatenation of
+   all of them. Icarus 13 read the concatenation as unknown whenever it held a net, which gave about
+   600,000 false unknown outputs. The testbench now checks each bit on its own, and the reset test
+   counts unknown bits one by one.
+
+Testbench that compiled in one Icarus only
+   The machine has Icarus 12 in /usr/bin and Icarus 13 first on the path. Under a plain path the
+   testbench failed to compile, because Icarus 12 has no ``break`` or ``continue`` and reads
+   ``$fgets`` only into a vector. Both are gone from the testbenches, which give the same result in
+   either version.
+
+Mixed window in the testbench's own history
+   The testbench's check that no result is judged against a mix of two writes flagged the reset
+   window, because its history of written groups lacked that group. A crossing case also moved the
+   input before a write that straddled a period boundary had loaded, which gave false wakes. The
+   history now starts with the reset group, and each crossing case waits for the synchroniser and the
+   load before it moves the input.
+
+Reset let go without a synchroniser
+   The first sequencer left reset at every register as soon as rst_n rose, so a release close to a
+   clock edge could start the period counter with some bits a cycle late. Its flow only bounded the
+   wire of rst_n and checked no removal. rst_n now clears every register at once and is let go
+   through a two-stage synchroniser, so the release reaches every register on one clock edge and is
+   timed as a path from a register.
+
+Routing violations left by a flow that passed
+   A trial of the flow with the detailed router capped at two iterations left 14 violations and still
+   exited without error. A clean route also leaves an empty violation report, which reads like a
+   report that was cut off. The flow bench counts the violations itself and requires the report's
+   count to equal the last count in the router's log.
+
+Time reversal in the co-simulation
+   In the first co-simulation ngspice rejected a step just after a strobe's fall and went back 1 to 5
+   ns, behind the time that Icarus had already reached. Icarus can't step back, and the shim printed
+   "time reversal" 14 times in a run of four conversions, which the project's runner counts as a
+   failure. A source in the co-simulation deck now carries a point every 1 ns from each strobe's rise
+   to 10 ns after its fall, and the full runs had no reversal.
+
+Settling judged on the full-span step alone
+   The first wide switch for 1 MS/s, 4/8 um, was sized on the step from T1 to T15. That step ends
+   at 0.61 V at ss 1.08 V -40 C, past the point near 0.55 V where both devices of the switch are
+   weakest, and the 8/16 um switch alone already settled it to 0.017 LSB in 0.8 us. A step from T1
+   to 0.564 V, on the other hand, was 0.20 LSB off, and one from T15 to 0.534 V 0.13 LSB. With the
+   4/8 um switch beside it, 0.046 LSB was left. Settling is now judged on steps from either end of
+   the range to every level in it, at every corner, and the wide switch is 12/24 um (0.003 LSB).
+
+Leakage of the wide switch's enables
+   With fast low, the pMOS stack of the enable that drives the wide nMOS and the nMOS stack of the
+   one that drives the wide pMOS are off across the supply. Built of 1 to 2 um devices they raised
+   the idle current at ff 1.32 V 85 C from 0.508 to 0.518 uA. Those stacks only act as tracking
+   starts, so they are minimum size, which gives 0.513 uA.

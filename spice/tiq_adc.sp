@@ -1,8 +1,8 @@
 * tiq_adc top level
-.subckt tiq_adc vin smp stb b0 b1 b2 b3 vdd vss
+.subckt tiq_adc vin smp stb fast b0 b1 b2 b3 vdd vss
 
 xclkbuf smp stb smp_t smp_c en en_b en_w vdd vss tiq_clkbuf
-xsample vin vh smp_t smp_c vdd vss tiq_sample
+xsample vin vh smp_t smp_c fast vdd vss tiq_sample
 
 xarray vh en en_b
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15

@@ -9,6 +9,8 @@ from .spicerun import Setup
 
 CONVERSIONS = 128
 MARGIN_LSB = 1.5
+SAVES = ["v(vin)", "v(xdut.vh)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "vdd#branch"]
+FIGURES = ["code_errors", "sequence_faults", "undefined_codes", "power_uw", "charge_pc", "kick_mv", "latch_moves"]
 
 
 def ramp_levels(thresholds):
@@ -17,13 +19,12 @@ def ramp_levels(thresholds):
     return list(np.linspace(low, high, CONVERSIONS))
 
 
-def main():
-    setup = Setup("ramp")
-    thresholds = converter.dc_thresholds(setup)
-    saves = ["v(vin)", "v(xdut.vh)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "vdd#branch"]
-    runs, again = converter.simulate(setup, "ramp", converter.segments(ramp_levels(thresholds)), saves, 45)
+def figures(runs, thresholds, vdd):
+    """The ramp's figures over the judged conversions of every run, with the inputs and codes.
 
-    inputs, codes, before, after, energy, moves = [], [], [], [], 0.0, 0
+    held_error_lsb is the largest |vh at the strobe's fall - vin at the sampling instant|.
+    """
+    inputs, codes, before, after, energy, moves, span = [], [], [], [], 0.0, 0, 0.0
     for schedule, data in runs:
         time, vh = data["time"], data["v(xdut.vh)"]
         latches = [data[node] for node in converter.LATCHES]
@@ -31,15 +32,39 @@ def main():
             sampled = converter.at(time, data["v(vin)"], schedule.hold(index))
             # a latch whose threshold lies within the judged margin of the input may take long to settle
             clear = [latches[k] for k in measure.judged_channels(sampled, thresholds)]
-            moves += measure.latch_moves(time, clear, schedule.strobe_rise(index), schedule.strobe_fall(index), setup.vdd)
+            moves += measure.latch_moves(time, clear, schedule.strobe_rise(index), schedule.strobe_fall(index), vdd)
             inputs.append(sampled)
-            codes.append(converter.registered_code(data, schedule, index, setup.vdd))
+            codes.append(converter.registered_code(data, schedule, index, vdd))
             before.append(converter.at(time, vh, schedule.strobe_rise(index) - 1e-9))
             after.append(converter.at(time, vh, schedule.strobe_fall(index)))
-        power, _ = measure.average_power(time, -data["vdd#branch"], setup.vdd,
+        power, _ = measure.average_power(time, -data["vdd#branch"], vdd,
                                          schedule.hold(schedule.warm_up), schedule.stop, schedule.period)
         energy += power * len(schedule.judged) * schedule.period
-    power = energy / (len(codes) * converter.PERIOD)
+        span += len(schedule.judged) * schedule.period
+    if not codes:
+        raise measure.MeasureError("no judged conversion")
+    power = energy / span
+    conversions = span / len(codes)
+    found = {
+        "code_errors": measure.code_errors(inputs, codes, thresholds),
+        "sequence_faults": measure.sequence_faults(codes),
+        "undefined_codes": sum(code is None for code in codes),
+        "power_uw": power * 1e6,
+        "charge_pc": power / vdd * conversions * 1e12,
+        "kick_mv": measure.kick(before, after) * 1e3,
+        "latch_moves": moves,
+        "held_error_lsb": measure.held_error(inputs, after, measure.lsb(thresholds)),
+    }
+    return found, inputs, codes
+
+
+def run(name, rate, segment, names):
+    """Thresholds from the DC sweep, then the ramp at this rate. Prints the figures in names."""
+    setup = Setup(name)
+    thresholds = converter.dc_thresholds(setup)
+    levels = converter.segments(ramp_levels(thresholds), segment)
+    runs, again = converter.simulate(setup, name, levels, SAVES, 45, rate=rate)
+    found, inputs, codes = figures(runs, thresholds, setup.vdd)
 
     (setup.folder / "thresholds.txt").write_text("".join(f"{level:.6f}\n" for level in thresholds))
     with open(setup.folder / "codes.txt", "w") as table:
@@ -49,14 +74,14 @@ def main():
 
     for k, level in enumerate(thresholds, 1):
         print(f"thr{k}_v = {level:.6f}")
-    print(f"code_errors = {measure.code_errors(inputs, codes, thresholds)}")
-    print(f"sequence_faults = {measure.sequence_faults(codes)}")
-    print(f"undefined_codes = {sum(code is None for code in codes)}")
-    print(f"power_uw = {power * 1e6:.4f}")
-    print(f"charge_pc = {power / setup.vdd * converter.PERIOD * 1e12:.4f}")
-    print(f"kick_mv = {measure.kick(before, after) * 1e3:.4f}")
-    print(f"latch_moves = {moves}")
+    for figure in names:
+        value = found[figure]
+        print(f"{figure} = {value}" if isinstance(value, int) else f"{figure} = {value:.4f}")
     print(f"extra_runs = {again}")
+
+
+def main():
+    run("ramp", converter.SLOW, converter.SEGMENT, FIGURES)
 
 
 if __name__ == "__main__":

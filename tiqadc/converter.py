@@ -12,14 +12,11 @@ from . import measure, post_bank
 from .post_bank import CHANNELS
 from .spicerun import FALLBACK, ROOT, SimulationError
 
-PERIOD = 10e-6
 HOLD_TO_STROBE = 50e-9
 STROBE = 50e-9
 CAPTURE = 150e-9
 EDGE = 1e-9
 FIRST_HOLD = 5e-6
-# the input moves this long after the previous hold, so it has settled by the next one
-INPUT_STEP_DELAY = 1e-6
 INPUT_EDGE = 10e-9
 PIN_CAPACITANCE = "1p"
 SOURCE_RESISTANCE = "1k"
@@ -51,6 +48,24 @@ REGISTERED = ["q0", "q1", "q2", "q3"]
 LATCHES = [f"v(xdut.q{k})" for k in range(1, measure.CHANNELS + 1)]
 
 
+@dataclasses.dataclass(frozen=True)
+class Rate:
+    """Conversion period, the input's step after each hold, the fast pin and the .tran step limit."""
+
+    period: float
+    input_delay: float
+    fast: bool
+    max_step: str
+
+
+# The input moves 1 us after the hold at 100 kS/s. At 1 MS/s it moves after the strobe falls and
+# before smp rises, so the whole track time is left to settle, and the step limit keeps at least
+# eight points in each track phase.
+SLOW = Rate(10e-6, 1e-6, False, MAX_STEP)
+FAST = Rate(1e-6, 120e-9, True, "100n")
+PERIOD = SLOW.period
+
+
 @dataclasses.dataclass
 class Schedule:
     """One input level for each conversion. The first warm_up conversions are not judged.
@@ -59,14 +74,18 @@ class Schedule:
     """
 
     levels: list
-    period: float = PERIOD
+    rate: Rate = SLOW
     warm_up: int = 0
     gaps: dict = dataclasses.field(default_factory=dict)
 
     @classmethod
-    def warmed(cls, judged, period=PERIOD, gaps=None):
+    def warmed(cls, judged, rate=SLOW, gaps=None):
         gaps = {WARM_UP + index: length for index, length in (gaps or {}).items()}
-        return cls([judged[0]] * WARM_UP + list(judged), period, WARM_UP, gaps)
+        return cls([judged[0]] * WARM_UP + list(judged), rate, WARM_UP, gaps)
+
+    @property
+    def period(self):
+        return self.rate.period
 
     @property
     def judged(self):
@@ -92,7 +111,7 @@ class Schedule:
     def input_pwl(self):
         points = [(0.0, self.levels[0])]
         for index in range(1, len(self.levels)):
-            start = self.hold(index - 1) + INPUT_STEP_DELAY
+            start = self.hold(index - 1) + self.rate.input_delay
             points += [(start, self.levels[index - 1]), (start + INPUT_EDGE, self.levels[index])]
         return _pwl(points)
 
@@ -115,7 +134,8 @@ def _pwl(points):
 
 
 def bench(schedule, saves, data_file):
-    """The stimulus, loads and analysis around xdut. Kit cells run from their own supply."""
+    """The stimulus, loads and analysis around xdut. Kit cells run from their own supply, and the
+    static fast pin is tied to that supply's rails."""
     period = schedule.period
     lines = [
         "vdd vdd 0 {vdd}",
@@ -132,11 +152,11 @@ def bench(schedule, saves, data_file):
         "xbuf_stb stb stb_in vdd_bench 0 sg13g2_buf_1",
         "xbuf_clk clk clk_in vdd_bench 0 sg13g2_buf_1",
         "",
-        "xdut vin smp stb b0 b1 b2 b3 vdd 0 tiq_adc",
+        f"xdut vin smp stb {'vdd_bench' if schedule.rate.fast else '0'} b0 b1 b2 b3 vdd 0 tiq_adc",
         "",
         *(f"xflop{bit} q{bit} clk b{bit} vdd_bench vdd_bench 0 sg13g2_dfrbpq_1" for bit in range(4)),
         "",
-        f".tran 1n {schedule.stop + TAIL:.12g} 0 {MAX_STEP}",
+        f".tran 1n {schedule.stop + TAIL:.12g} 0 {schedule.rate.max_step}",
         "",
         ".control",
         "save " + " ".join(saves),
@@ -157,7 +177,7 @@ def _levels(pwl):
     return " ".join(word if index % 2 == 0 or float(word) == 0 else "{vdd}" for index, word in enumerate(words))
 
 
-def simulate(setup, name, segments, saves, minutes, gaps=None):
+def simulate(setup, name, segments, saves, minutes, gaps=None, rate=SLOW):
     """Run each segment of judged levels as its own transient, several at once.
 
     Returns the schedule and data of each segment, and how many runs the stopped segments added.
@@ -166,7 +186,7 @@ def simulate(setup, name, segments, saves, minutes, gaps=None):
     saves = list(saves) + [node for node in LATCHES if node not in saves]
 
     def one(index):
-        schedule = Schedule.warmed(segments[index], gaps=(gaps or {}).get(index))
+        schedule = Schedule.warmed(segments[index], rate, (gaps or {}).get(index))
         data_file = f"{name}{index}.txt"
         deck = bench(schedule, saves, data_file)
         title = setup.preamble(f"* {name}, segment {index}")
