@@ -239,3 +239,17 @@ Leakage of the wide switch's enables
    one that drives the wide pMOS are off across the supply. Built of 1 to 2 um devices they raised
    the idle current at ff 1.32 V 85 C from 0.508 to 0.518 uA. Those stacks only act as tracking
    starts, so they are minimum size, which gives 0.513 uA.
+
+Flow broken by the parent make
+   In CI the flow bench stopped at the floorplan with "No rule to make target 2_1_floorplan.sdc",
+   while the same bench passed under ``signoff sim``. ``make test`` runs the configurations with
+   ``make -k -j``, and its jobserver and -k reached the flow's own make through MAKEFLAGS, which ran
+   its steps out of order. ``flow/run.sh`` now clears MAKEFLAGS, MFLAGS and MAKELEVEL before it
+   starts the flow, and ``make -j2 -k flow`` then ran through.
+
+Two layout builds at once
+   With two planted faults that rebuild the layout, sign-off built both copies at the same time, and
+   one build failed with "No such file or directory: /tmp/pnpMPA_code_pre.py". The kit's PCell
+   library writes each preprocessed module to one fixed name in the temporary folder and deletes it
+   after loading, so one build deleted the other's file. The layout script now gives the kit a
+   temporary folder of its own for each build, and three builds started together all ran through.

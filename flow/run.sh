@@ -11,6 +11,9 @@ work=$(cd "$work" && pwd)
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export FLOW_HOME
 
+# a parent make's jobserver and -k reach the flow through MAKEFLAGS and break its ordering
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # yosys-abc can hang with a long TMPDIR
 TMPDIR=/tmp
 export TMPDIR

@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -114,7 +115,15 @@ def columns_of(subcircuits):
 def kit_library():
     klayout = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
     sys.path += [str(klayout), str(klayout / "pycell4klayout-api/source/python")]
-    import sg13g2_pycell_lib  # noqa: F401, registers the kit's SG13_dev library
+    # The kit writes each PCell module, preprocessed, to one fixed name in the temporary folder and
+    # deletes it after loading, so two builds at once remove each other's file. Each build gets a
+    # folder of its own.
+    with tempfile.TemporaryDirectory(prefix="tiq_pcells_") as folder:
+        shared, tempfile.tempdir = tempfile.tempdir, folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401, registers the kit's SG13_dev library
+        finally:
+            tempfile.tempdir = shared
     return db.Library.library_by_name("SG13_dev")
 
 

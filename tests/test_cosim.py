@@ -9,8 +9,9 @@ VDD = 1.2
 
 def test_holds_follow_the_sequencer_count():
     holds = cosim.hold_times(3)
-    # reset ends at 0.2 us, the first clock rises at 0.225 us, and smp falls on its 397th rise
-    assert holds[0] == pytest.approx(0.225e-6 + 396 * 50e-9)
+    # reset ends at 0.2 us, the first clock rises at 0.225 us, the synchroniser lets go at the
+    # second rise, and smp falls on the 399th
+    assert holds[0] == pytest.approx(0.225e-6 + 398 * 50e-9)
     assert np.diff(holds) == pytest.approx([10e-6, 10e-6])
 
 

@@ -16,6 +16,8 @@ PERIOD = CYCLES * CLOCK
 CLOCK_RISE = CLOCK / 2
 RESET_RELEASE = 0.2e-6
 ENABLE_RISE = 0.5e-6
+# clock edges that the sequencer's reset synchroniser takes to let go
+RESET_SYNC = 2
 WARM_UP = 1
 JUDGED = 32
 LOW_V, HIGH_V = 0.40, 0.76
@@ -31,7 +33,7 @@ SOURCES = [ROOT / "tb" / "tiq_seq_cosim.sv", ROOT / "rtl" / "tiq_seq.sv"]
 def hold_times(conversions):
     """Where smp falls. The first period after enable only starts the sequencer, and each hold
     comes three clocks before its period ends."""
-    first_edge = CLOCK_RISE + np.ceil((RESET_RELEASE - CLOCK_RISE) / CLOCK) * CLOCK
+    first_edge = CLOCK_RISE + (np.ceil((RESET_RELEASE - CLOCK_RISE) / CLOCK) + RESET_SYNC) * CLOCK
     first_hold = first_edge + (2 * CYCLES - 4) * CLOCK
     return [first_hold + index * PERIOD for index in range(conversions)]
 
