@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit rules signoff ramp layout layout-plot crossings flow cosim logic thresholds clean FORCE
+.PHONY: all test unit rules signoff ramp layout layout-plot crossings flow cosim logic thresholds plots clean FORCE
 
 all: build/ramp_codes.png
 
@@ -29,8 +29,14 @@ signoff: layout
 	@status=0; $(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) $(SIGNOFF_LOGS) || status=$$?; \
 	  cat $(SIGNOFF_LOGS); exit $$status
 
+# The three configurations share the machine's cores. A command bench by itself runs one ngspice on
+# each core, which under sign-off put about 60 processes on 8 cores, so here a command bench runs
+# two at a time and the crossings two benches at a time.
+SIGNOFF_TIQ_JOBS ?= 2
+SIGNOFF_OPTIONS_tiq_crossings = -j 2
+
 build/signoff-logs/%.log: FORCE
-	@signoff run signoff/$*.toml > $@ 2>&1
+	@TIQ_JOBS=$(SIGNOFF_TIQ_JOBS) signoff run $(SIGNOFF_OPTIONS_$*) signoff/$*.toml > $@ 2>&1
 
 FORCE:
 
@@ -55,6 +61,12 @@ layout: build/gds/tiq_array.gds
 
 build/gds/tiq_array.gds: layout/tiq_array.py spice/tiq_array.sp
 	$(PYTHON) -m layout.tiq_array
+
+# the datasheet's curves from the spec folder of a sign-off run of tiq_adc
+SIGNOFF_SPEC ?= build/signoff/tiq_adc/spec
+plots:
+	$(PYTHON) -m tiqadc.plot_datasheet $(SIGNOFF_SPEC) doc
+	$(PYTHON) -m tiqadc.plot_ramp $(SIGNOFF_SPEC)/ramp/tt_1p20V_27C doc/ramp_codes.png
 
 layout-plot: build/gds/tiq_array.gds
 	$(PYTHON) -m layout.plot $< doc/tiq_array_layout.png
