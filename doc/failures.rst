@@ -253,3 +253,14 @@ Two layout builds at once
    library writes each preprocessed module to one fixed name in the temporary folder and deletes it
    after loading, so one build deleted the other's file. The layout script now gives the kit a
    temporary folder of its own for each build, and three builds started together all ran through.
+
+CI over its 30 minutes again
+   With the model, the sequencer's flow and the 1 MS/s ramp added, the whole of CI took 32.7
+   minutes on 8 cores, against 28.8 minutes before them. Each command bench ran one ngspice on
+   every core and the three configurations ran side by side, which put about 60 processes on the 8
+   cores. The decision bench, run alone on the schematic array with 7 processes on the machine, took
+   11.4 to 14.2 CPU-minutes at tt, ss and ff, against 13.1 to 16.1 in that CI run with the array
+   extracted. Under sign-off each command bench now runs two ngspice at a time, and the crossings
+   two benches at a time, and the next CI run took 31.5 minutes with the same figures. Its command
+   benches still took 183 CPU-minutes of ngspice, so the run stays bound by the CPU time of the
+   converter's transients. The CI time stays open.

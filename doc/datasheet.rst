@@ -1,0 +1,674 @@
+TIQ flash converter
+===================
+
+The TIQ flash converter is a 4-bit analog-to-digital converter for IHP SG13G2 that converts at
+100 kS/s from 1.2 V and draws about half a microwatt. It is meant to run while a microcontroller's
+core sleeps, converting a sensor or a divided rail and waking the core when the value leaves a
+window. Its fifteen comparators are threshold-inverter quantizers: each threshold is the switching
+voltage of a ratioed inverter, set by the widths and lengths of its two devices, so the converter
+has no resistor ladder and no reference. Every inverter of the bank is gated by a 50 ns strobe and
+draws only leakage for the rest of the conversion. A second rate of 1 MS/s is selected by one pin.
+The comparator of two cascaded inverters, its switching-voltage equation, the gain booster and the
+multiplexer encoder follow "TIQ Based Flash ADC" (International Journal of Innovative Research in
+Electrical, Electronics, Instrumentation and Control Engineering, vol. 13, issue 8, August 2025),
+sections IV.A to IV.C. Every device is sg13_lv.
+
+The IP is two parts. ``tiq_adc`` is the analog converter, hand-written SPICE in ``spice/``.
+``tiq_seq`` is its sequencer and window watchdog, synthesisable SystemVerilog in ``rtl/``, clocked
+at 20 MHz.
+
+.. code-block:: text
+
+             smp ─┐                           stb ─┐
+                  ▼                                 ▼
+            ┌───────────┐ smp_t, smp_c     ┌──────────────┐ en, en_b, en_w
+            │ tiq_clkbuf│─────────┐        │  (tiq_clkbuf)│────────────┬──────────────┐
+            └───────────┘         ▼        └──────────────┘            ▼              ▼
+ vin, fast ────────────────► ┌──────────┐ vh ┌──────────────────┐ t1..t15  ┌──────────────┐ q1..q15  ┌─────────────┐
+                             │tiq_sample│───►│ tiq_array        │ tb1..tb15│ 15 x         │ qb1..qb15│ tiq_encoder │──► b3..b0
+                             │ TG + CMIM│    │ 15 TIQ channels  │─────────►│ tiq_latch    │─────────►│ 2:1 TG muxes│
+                             └──────────┘    │ + 2 end dummies  │          └──────────────┘          └─────────────┘
+                                             └──────────────────┘
+
+Pins
+----
+
+.. list-table:: tiq_adc
+   :header-rows: 1
+   :widths: 10 10 80
+
+   * - Pin
+     - Direction
+     - Function
+   * - vin
+     - in
+     - analog input. The thresholds lie between 0.2 V and 1.0 V at every corner (0.40 V to 0.76 V
+       at typical).
+   * - smp
+     - in
+     - high to track, falls to hold (t0)
+   * - stb
+     - in
+     - strobe, high from t0 + 50 ns to t0 + 100 ns
+   * - fast
+     - in
+     - static rate select. High adds the wide sample switch for 1 MS/s. It must not change while smp
+       is low.
+   * - b3..b0
+     - out
+     - binary code, stable from the fall of stb to the next strobe
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+
+.. list-table:: tiq_seq
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - in
+     - 20 MHz clock, and reset, asserted low. Reset clears every register at once and is released
+       two clock edges after rst_n rises.
+   * - enable, fast
+     - in
+     - conversions run while enable is high, every 200 cycles (100 kS/s), or every 20 cycles (1 MS/s)
+       with fast
+   * - low[3:0], high[3:0], count[2:0]
+     - in
+     - window, and the number of consecutive results outside it that raise wake
+   * - clear
+     - in
+     - clears wake and restarts the count of results outside the window
+   * - code[3:0]
+     - in
+     - from b3..b0 of tiq_adc
+   * - smp, stb, adc_fast
+     - out
+     - to smp, stb and fast of tiq_adc
+   * - result[3:0], valid
+     - out
+     - the last code, and a one-cycle pulse with each new result
+   * - wake
+     - out
+     - held high until cleared
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - supply vdd
+     - 1.08 V to 1.32 V
+   * - temperature
+     - -40 C to 85 C
+   * - conversion rate
+     - 100 kS/s (fast low) or 1 MS/s (fast high), from a 20 MHz sequencer clock
+   * - source driving vin
+     - 1 kohm, as every bench drives it, with 1 pF of pad and wire capacitance on the pin
+
+Timing
+------
+
+A conversion takes one period of smp, 200 sequencer cycles at 100 kS/s and 20 at 1 MS/s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Start
+     - Length
+     - Action
+   * - track
+     - smp rises
+     - rest of the period (9.85 us, or 0.85 us at 1 MS/s)
+     - the switch follows vin onto the hold capacitor
+   * - hold
+     - smp falls (t0)
+     - 50 ns
+     - the switch opens and vh settles
+   * - strobe
+     - stb rises (t0 + 50 ns)
+     - 50 ns
+     - the array is enabled and the latches are written late in the strobe. The code is valid
+       within 40 ns of the rise.
+   * - latch
+     - stb falls (t0 + 100 ns)
+     - to the next strobe
+     - the latches hold and the array draws only leakage
+   * - capture
+     - t0 + 150 ns
+     - one clock
+     - the sequencer registers the code, pulses valid and raises smp
+
+Design
+------
+
+Sample and hold
+   A transmission gate of 8 um nMOS and 16 um pMOS, with half-size dummies on vh, samples vin onto
+   20 pF of cap_cmim (five 4 pF plates). The capacitor is sized from the array's kick when the
+   fifteen channels enable. With fast high a second gate of 12 um nMOS and 24 um pMOS, with its
+   own half-size dummies, is switched with smp. Its enables are one gate from smp_t and smp_c and sit at their
+   off rails while fast is low, so at 100 kS/s the wide gate never moves.
+
+Array
+   Fifteen channels and one end dummy on each side share vh. A channel is a ratioed first inverter,
+   an unratioed second inverter sized for speed and a two-inverter gain booster whose outputs t and
+   tb drive the latch. The first inverter's devices are 1 um (pMOS) and 2 um (nMOS) long, so the
+   thresholds stay ordered at ss and cold, and the ratio is set with width. Its gating devices sit
+   between the drains and the output, never in the supply path, so the input devices' channels stay
+   formed and the strobe pulls almost no charge from vh. While the strobe is low a minimum-size
+   tri-state keeper holds the first inverter's output at the level of the stored answer, so no node
+   floats and at the next rise only the write input that agrees with the latch is active.
+
+Latch and encoder
+   Each channel drives a cross-coupled latch written through nMOS stacks. One shared enable, en_w,
+   opens the stacks 11 to 22 ns after the strobe's rise (15 ns at typical), after the channels'
+   glitch at the rise has passed, and closes them 1 to 3 ns after the strobe's fall. The encoder
+   turns the thermometer code into binary with 2:1 transmission-gate multiplexers (b3 from q8, b2
+   from q4 and q12, b1 from q2, q6, q10 and q14, b0 from the odd bits) and buffers the outputs.
+
+Sequencer
+   The period counter of ``tiq_seq`` runs whenever reset is released. At its last cycle, the
+   capture edge at t0 + 150 ns, the code is registered, valid pulses, the window is judged, and
+   every input from the core takes effect. A period therefore always runs whole at one rate, and a
+   conversion that has started always finishes, also when enable falls during its strobe. The first
+   hold after enable comes a full track time later. enable, fast, the window, count and clear each
+   pass a two-stage synchroniser. The core must write low, high, count and fast together, all bits
+   within one clock (50 ns) of each other, and the group is loaded at a period boundary only when
+   two successive synchronised samples agree, so a bus caught in the middle of a change is left
+   for the next period. A clear is one rising edge of the synchronised level. The core must hold
+   clear high for at least two sequencer clocks (100 ns) and low as long between requests, and the
+   request waits for the period's end. A result is outside the window when it is below low or above
+   high, so low above high leaves no code inside. wake rises when the run of results outside
+   reaches count, where count 0 and count 1 both wake on the first result outside, and stays high
+   until a clear. A clear acts before the result of its own period is counted, so that result is
+   the first of a new run, and a wake raised in the period of a clear wins. The run restarts at
+   enable. Reset holds smp high and stb low, and sets the window to 0 to 15, count to 0 and fast
+   low until the core's first group is loaded. adc_fast follows the loaded fast bit, so it changes
+   only at a period boundary, as smp rises.
+
+Threshold model
+   ``tiqadc/model.py`` predicts each threshold from the current balance of the channel's first
+   inverter, the switching-voltage equation written with currents that it characterises at the
+   corner. Each input device is simulated at its own width and length in series with its gating
+   device, with its drain held at the trip level of the second inverter and the booster, and the
+   threshold is the gate voltage at which the pull-down and pull-up currents are equal. The trip
+   level is the first inverter's output at which t crosses vdd/2. The sizes are the design's own
+   and are not read from the netlist. Each threshold's sigma is the root sum of squares of the threshold and
+   current-factor spreads of its two input devices and the threshold spreads of its two gating
+   devices, from the kit's mismatch parameters, each weighted by that device's share of the
+   balance. The transition noise of each channel is its first inverter's
+   output noise from .noise at the model's threshold, integrated from 1 kHz to 10 MHz and divided
+   by the stage's gain, and the hold capacitor adds kT/C. The model's SNDR is that of a coherent
+   sine of 4096 samples and 67 cycles at 7.8 LSB amplitude, with each threshold drawn from its
+   spread and noise added to each conversion, the worst of 20 draws.
+
+Layout
+------
+
+``layout/tiq_array.py`` draws tiq_array with the kit's PCells from the sizes in
+``spice/tiq_array.sp`` and writes ``build/gds/tiq_array.gds`` (``make layout``). The seventeen
+columns (a dummy, channels 1 to 15, a dummy) stand 8 um apart in one orientation along a single vh
+bus on Metal1, the pMOS half mirrored over the nMOS half. Each half has one row of first-inverter
+devices at its outer edge and one row of gating, keeper, second-inverter and booster devices beside
+the bus, so o1, o2, tb and t each cross the bus once on a short Metal3 wire of their own. en and
+en_b run on Metal4 rails, and t and tb leave on Metal3 at the nMOS edge. A substrate tie row on each
+half keeps every N+ area within 20 um of a tie. The array is 136.0 um by 23.7 um (3222 um2), and its
+wiring adds 1.8 fF to each o1, with 0.24 fF from o1 to o2. The other blocks are not drawn.
+
+.. image:: tiq_array_layout.png
+   :alt: tiq_array layout
+
+The drawn array is DRC clean in the kit's KLayout deck and matches its schematic in LVS
+(``signoff/tiq_array.toml``). ``layout/rules.py`` measures two of the kit's rules on it as well:
+LU.b, where every part of an N+ area must lie within 20 um of a substrate tie, and the wide-metal
+spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR.
+
+Results
+-------
+
+The extracted figures come from the last run of ``bash .ci/run``, on the commit "Run two ngspice
+at a time in each command bench under sign-off, and the crossings two benches at a time, and add
+the datasheet's plot target", in a fresh clone with an empty HOME on an 8-core machine. The run
+before it, on the commit "Keep the flow clear of a parent make's flags, give each layout build its
+own temporary folder, and place the co-simulation's holds after the reset synchroniser", gave the
+same figures. The converter's benches simulate the extracted array there, with the other blocks
+from their schematics, since only the array is drawn. The schematic figures come from ``signoff sim
+signoff/tiq_adc.toml BENCH --corner CORNER --schematic``, one bench at one corner at a time, on that
+earlier commit, whose circuits and benches are those of the CI run. Where the two differ in the
+digits shown, a cell gives the extracted figure first and the schematic one after the slash. The
+model's figures are its own, computed at each corner from its device runs, and its agreement is
+taken against the extracted or the schematic bank.
+
+.. list-table:: Results at the specification's corners
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt 1.2 V 27 C
+     - ss 1.08 V -40 C
+     - ff 1.32 V 85 C
+     - sf 1.32 V 85 C
+     - fs 1.08 V 85 C
+   * - lowest threshold (V)
+     - at least 0.2
+     - 0.401
+     - 0.396
+     - 0.415
+     - 0.451
+     - 0.330
+   * - highest threshold (V)
+     - at most 1.0
+     - 0.756
+     - 0.610
+     - 0.918
+     - 0.914
+     - 0.670
+   * - span T15 - T1 (V)
+     - at least 0.25 at tt, 0.1 elsewhere
+     - 0.355
+     - 0.214
+     - 0.503
+     - 0.463
+     - 0.340
+   * - LSB (mV)
+     - 
+     - 25.4
+     - 15.3
+     - 36.0
+     - 33.0
+     - 24.3
+   * - largest \|DNL\|, endpoint fit (LSB)
+     - at most 0.75
+     - 0.034
+     - 0.047
+     - 0.029
+     - 0.046
+     - 0.050
+   * - missing codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ramp code errors
+     - 0 (the project's row at every corner)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ramp sequence faults
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ramp latch moves
+     - 0 (the project's row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - average power at 100 kS/s (uW)
+     - at most 10 at tt
+     - 0.525 / 0.486
+     - 0.22 / 0.189
+     - 1.53 / 1.48
+     - 0.909 / 0.863
+     - 0.419 / 0.388
+   * - charge per conversion (pC)
+     - 
+     - 4.37 / 4.05
+     - 2.04 / 1.75
+     - 11.6 / 11.2
+     - 6.89 / 6.54
+     - 3.88 / 3.59
+   * - decision time, 0.25 LSB overdrive (ns)
+     - at most 40 at ss
+     - 16.4 / 16.3
+     - 24.3 / 21.2
+     - 19.9
+     - 20.8
+     - 21.8 / 21.7
+   * - decision cases wrong at the strobe's fall
+     - 0 (the project's row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - held error, vin at sampling to vh at decision (LSB)
+     - at most 0.1 (the project's row)
+     - 0.073 / 0.071
+     - 0.077 / 0.073
+     - 0.075 / 0.074
+     - 0.067 / 0.065
+     - 0.065 / 0.062
+   * - decision latch moves
+     - 0 (the project's row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - kick on vh, decision bench (mV)
+     - 
+     - 1.88 / 1.82
+     - 1.20 / 1.14
+     - 2.68 / 2.62
+     - 2.24 / 2.17
+     - 1.59 / 1.53
+   * - supply current, strobe low (uA)
+     - at most 1 at ff (the project's row: every corner)
+     - 0.0137 / 0.0139
+     - 0.00117 / 0.00116
+     - 0.513 / 0.514
+     - 0.143
+     - 0.0997 / 0.0999
+   * - latches off their rails after idle conversions
+     - 0 (the project's row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - transition noise, estimate (LSB rms)
+     - at most 0.1
+     - 0.0022
+     - 0.0028 / 0.0029
+     - 0.0019
+     - 0.0020 / 0.0021
+     - 0.0027
+   * - model against transistors, largest threshold difference (LSB)
+     - at most 0.2
+     - 0.0093
+     - 0.0157
+     - 0.0062
+     - 0.0071
+     - 0.0092
+   * - model, largest threshold sigma from mismatch (LSB)
+     - 
+     - 0.061
+     - 0.098
+     - 0.045
+     - 0.048
+     - 0.063
+   * - model SNDR, near-full-scale sine, worst of 20 draws (dB)
+     - at least 24 at tt (stretch)
+     - 25.7
+     - 25.3
+     - 25.8
+     - 25.6
+     - 25.7
+
+Over 20 mismatch seeds at tt and at ss 1.08 V -40 C the bank had no missing code, and its largest
+\|DNL\| was 0.270 LSB at tt and 0.413 LSB at ss with the array extracted. The limit is 0.75 LSB.
+The threshold model puts the largest threshold sigma from mismatch at 0.061 LSB at tt and
+0.098 LSB at ss, so the DNL of one code has a sigma of about 0.14 LSB at ss, and the largest of
+the 280 codes of 20 seeds is expected near 0.4 LSB, as the bank gave.
+
+.. image:: dnl_seeds.png
+   :alt: DNL of each code over the 20 mismatch seeds at tt and ss
+
+.. image:: thresholds.png
+   :alt: DC thresholds at the five corners
+
+The transition noise is an estimate. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the noise bench takes each first inverter's output noise from .noise at its
+bias, integrated from 1 kHz to 10 MHz, divides it by the stage's gain and adds the hold capacitor's
+kT/C.
+
+1 MS/s
+~~~~~~
+
+With fast high the converter ran 128 conversions at 1 MS/s at tt with the array extracted
+(``ramp_fast`` in the same CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt 1.2 V 27 C
+   * - code errors
+     - 
+     - 0
+   * - sequence faults
+     - 0 (stretch)
+     - 0
+   * - average power (uW)
+     - at most 60 (stretch)
+     - 5.26
+   * - charge per conversion (pC)
+     - 
+     - 4.38
+   * - held error, vin at sampling to vh at decision (LSB)
+     - 
+     - 0.071
+   * - kick on vh (mV)
+     - 
+     - 1.86
+   * - latch moves
+     - 
+     - 0
+
+The same bench, run outside CI with ``signoff sim`` on the circuits of the commit "Add the 1 MS/s
+mode: a fast pin with a wide sample switch, the ramp at 1 MS/s, and the co-simulation with the
+sequencer", which are those of the CI run, gave no code error and no sequence fault at ss 1.08 V -40 C (2.27 uW, held error 0.076 LSB) and at ff 1.32 V 85 C
+(10.4 uW, held error 0.072 LSB). With the 8/16 um switch alone, steps from either end of the range
+to a level near 0.55 V were still 0.20 LSB off after 0.8 us of tracking at ss 1.08 V -40 C. With
+the wide switch beside it, every step settled to 0.003 LSB at every corner, in decks of the sample
+block with the clock buffer, the 1 kohm source, 1 pF of pin capacitance and 1.5 pF for the array,
+run outside CI. The decision cases of the decision bench are not run at 1 MS/s.
+
+Threshold model
+~~~~~~~~~~~~~~~
+
+The model agrees with the extracted bank within 0.016 LSB at every corner, against a limit of 0.2
+LSB. The bank's thresholds come from a sweep in 0.5 mV steps, so part of the difference is
+the sweep's own resolution (up to 0.25 mV). The second stage's trip level ranges from 0.513 V
+at fs 1.08 V 85 C to 0.695 V at sf 1.32 V 85 C. The model's SNDR of a near-full-scale sine, worst
+of 20 mismatch draws with noise on every conversion, is 25.7 dB at tt against the stretch row
+of 24 dB, and at least 25.3 dB at every corner. An ideal 4-bit quantizer gives about 25.8 dB.
+
+.. image:: model_errors.png
+   :alt: model less transistors, each channel, at the five corners
+
+With channel 8's first-inverter nMOS drawn 1 um long instead of 2 um (the planted fault), the model
+missed the extracted bank by 1.05 to 1.97 LSB at the five corners in the same CI run.
+
+Sequencer
+~~~~~~~~~
+
+The testbench ran 4,461,321 checks with no failure, and the reset test found no unknown or wrong
+output in 1371 samples (``logic`` in the same CI run). After the stock OpenROAD flow for
+ihp-sg13g2, the sequencer takes 235 cells in synthesis and 6416 um2 placed, 55% of its 110 um
+square core. Its worst slack, with a 5% derate on cells and wires, is 9.65 ns for setup and 0.096 ns for hold over the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) corners, with no routing violation (``flow`` in the same CI run). The worst
+setup slack is that of the 10 ns bound on the wires of rst_n and the core's inputs, which enter
+synchronisers. The synchronised reset is timed as recovery and removal at every register (48.0 ns
+and 0.57 ns of slack at the slow corner).
+
+``make cosim``, on the commit "Keep the flow clear of a parent make's flags, give each layout build
+its own temporary folder, and place the co-simulation's holds after the reset synchroniser", ran the
+whole converter at tt, every block from its schematic, with the sequencer's RTL in Icarus as its
+clock and strobe source through ngspice's d_cosim, on a staircase from 1.5 LSB below 0.40 V to 1.5
+LSB above 0.76 V. The 32 judged conversions read 0 0 0 1 1 2 2 3 3 4 5 5 6 6 7 7 8 8 9 9 10 11 11
+12 12 13 13 14 14 15 15 15, with no code error and no sequence fault against the bank's DC thresholds, at 0.486 uW, in 229 s of CPU
+time. It is not part of CI.
+
+.. image:: ramp_codes.png
+   :alt: code sequence of the 128-conversion ramp at typical
+
+CPU time
+~~~~~~~~
+
+CPU time of ngspice for each command bench in the same CI run, as each bench prints it. The
+configurations and benches ran side by side, so these times include the slowdown of a loaded
+machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt 1.2 V 27 C
+     - ss 1.08 V -40 C
+     - ff 1.32 V 85 C
+     - sf 1.32 V 85 C
+     - fs 1.08 V 85 C
+   * - ramp (min)
+     - 17.2 (1)
+     - 22.2 (2)
+     - 19.0 (0)
+     - 17.9 (0)
+     - 16.7 (1)
+   * - decision (min)
+     - 12.5 (0)
+     - 15.8 (0)
+     - 13.1 (0)
+     - 12.9 (0)
+     - 11.5 (0)
+   * - idle (min)
+     - 1.6 (0)
+     - 2.0 (0)
+     - 1.7 (1)
+     - 1.7 (0)
+     - 1.5 (0)
+   * - ramp_fast (min)
+     - 15.2 (0)
+     - not run
+     - not run
+     - not run
+     - not run
+
+The extra runs after a stop with "timestep too small" are given in parentheses. The bank, noise and
+model benches print no CPU time. Run alone with ``signoff sim`` at ss 1.08 V -40 C, the bank took 33
+s and the noise bench 61 s.
+
+Verification
+------------
+
+Every figure of this datasheet is simulated in ngspice 45 with the kit's sg13_lv models at reltol=1e-4. The
+benches are plain ngspice decks in ``benches/`` and Python command benches in ``tiqadc/``, which
+write their own decks around the corner's header and the blocks' netlists. Every converter bench
+drives vin through 1 kohm into 1 pF of pin capacitance, drives smp and stb from sources with 1 ns
+edges through kit buffers (sg13g2_buf_1), loads b0 to b3 with kit flip-flops (sg13g2_dfrbpq_1) and
+runs the kit cells from their own supply. fast is tied low, except in ``ramp_fast``, where it is
+tied high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - Bench
+     - Circuit
+     - Figures
+   * - bank
+     - clkbuf, array and fifteen latches, strobe held on, DC sweep of vin in 0.5 mV steps
+     - thr_first_v, thr_last_v, span_v, dnl_max_lsb, missing_codes
+   * - ramp
+     - whole converter, DC thresholds first, then 128 conversions at 100 kS/s over a staircase from
+       1.5 LSB below T1 to 1.5 LSB above T15
+     - code_errors, sequence_faults, power_uw, charge_pc, kick_mv, latch_moves
+   * - ramp_fast
+     - as ramp at 1 MS/s with fast high, the input moving 120 ns after each hold
+     - as ramp, and held_error_lsb
+   * - decision
+     - whole converter, each threshold at 0.25 LSB on either side, each case after a conversion at
+       the other end of the range, and channels 1, 8 and 15 again after 1 ms with the strobe low
+     - t_valid_ns, wrong_codes, kick_mv, held_error_lsb, latch_moves
+   * - idle
+     - whole converter, two conversions, then 30 us tracking and 30 us holding with the strobe low,
+       at 10%, 50% and 90% of vdd
+     - i_idle_ua, unsettled_latches
+   * - noise
+     - bank at each channel's bias, where the first inverter's output equals the second inverter's
+       trip level, .noise from 1 kHz to 10 MHz divided by the stage's gain, plus kT/C of the hold
+       capacitor
+     - noise_lsb
+   * - model
+     - the threshold model from its own device runs at the corner, against the bank's DC sweep
+     - threshold_error_lsb, sndr_db
+   * - logic
+     - tiq_seq in Icarus, in a self-checking testbench around a model of the converter that reads
+       the model's thresholds at typical (``tests/cases/thresholds_tt.txt``), and in a reset test
+     - failures, unknown_outputs
+   * - flow
+     - tiq_seq through the stock OpenROAD flow for ihp-sg13g2, timed on the routed layout at the
+       slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate
+     - setup_slack_ns, hold_slack_ns, violations
+   * - array bank
+     - the drawn array alone (``signoff/tiq_array.toml``), loaded by fifteen latches, strobe held on
+     - dnl_max_lsb
+
+A threshold is the vin at which tk crosses vdd/2. One LSB is (T15 - T1)/14 at that corner and seed.
+A code error is a judged conversion (input at least 0.25 LSB from every threshold) whose code
+differs from the one that the bench's own DC thresholds give. The code is valid once b0 to b3 equal
+that code, each within 10% of its rail, until the strobe falls. A code still wrong at the strobe's
+fall counts in wrong_codes and sets t_valid_ns to the whole strobe. held_error_lsb is the largest
+difference between vh at the strobe's fall and vin at the sampling instant. latch_moves counts
+latch outputs that cross mid-supply in a strobe whose answer equals the stored one, or that sit off
+their rails just before the rise or 10 ns after the fall. Power is vdd times the mean supply current
+over whole judged conversions, after one warm-up conversion that is not judged. The transition
+noise is an estimate from .noise, since ngspice has no periodic noise analysis.
+
+The testbench of ``tiq_seq`` runs a reference model of its own beside it and compares smp, stb,
+valid, wake, adc_fast and result in every cycle. It moves enable (both edges), fast and clear in
+every cycle of both periods, drops enable during a strobe, tries count 0, 1 and 2 and low above
+high, crosses the window bits with up to 45 ns of skew between them (7 to 8 and back, for low and
+high, in both bit orders), and ends with 4000 steps of random traffic from one fixed seed. It fails
+if a case that it counts was never reached. The reset test checks every output bit against its
+reset value, and for unknown levels, with the clock stopped and the inputs unknown, with the clock
+running, and with reset asserted during a strobe.
+
+Four planted faults, each a patch that sign-off applies to a copy, must be caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Part
+     - Caught by
+   * - channels 7 and 8 with their first-inverter sizes exchanged
+     - ``spice/tiq_array.sp``, layout rebuilt
+     - row ``monotonic``
+   * - channel 8's first-inverter nMOS drawn 1 um long instead of 2 um
+     - ``spice/tiq_array.sp``, layout rebuilt
+     - row ``model_agreement``
+   * - channel 8's input pMOS gate left off the vh bus
+     - ``layout/tiq_array.py``
+     - LVS of ``signoff/tiq_array.toml``
+   * - the strobe held for two sequencer cycles
+     - ``rtl/tiq_seq.sv``
+     - row ``logic_bench``
+
+Open items
+----------
+
+The items below are open or were not run. ``signoff/pending`` lists the first, and ``make test``
+prints it.
+
+- The whole of CI took 31.5 minutes on 8 cores, over its aim of 30 minutes. The model, the
+  sequencer's flow and the 1 MS/s ramp added about 25 CPU-minutes to the 28.8 minutes of the run
+  before them. Running two ngspice at a time in each command bench, in place of one on every core,
+  took it from 32.7 to 31.5 minutes. The run is bound by the CPU time of ngspice with every core
+  busy, and the command benches alone took 183 CPU-minutes of it.
+- The decision cases are not run at 1 MS/s, and the 1 MS/s ramp is run in CI at typical only.
+- The decision figures at the crossings of the specification's ranges (the Crossings document)
+  were taken before the wide sample switch was added. The idle rows at the crossings run in CI with it.
+- The co-simulation with the sequencer runs at typical only, outside CI.
+- Among the analog blocks only the array is drawn. The clock buffer, the sample switch and hold
+  capacitor, the latches and the encoder are simulated from their schematics, and no top-level
+  layout joins them with the array and the sequencer's routed block.
+- The transition noise is an estimate from .noise.
+- Trim of the end thresholds against supply is not built.
