@@ -6,8 +6,7 @@ cases through it, some by hand from the kit's model files and some in ngspice on
 their own. A second review of the plan, by reading alone, added the cases R1 to R3. The table keeps each
 fault that was shown, its fix, and the test or run of this project that covers it. A third review,
 rows 18 to 25, came after the first cut: 18 to 21 from runs of the first cut at its corners and at
-crossings of the specification's ranges, 22 to 25 from reading the plan. "Pending" names a
-part that is not built yet. Its rule is written into that part's entry in ``signoff/pending``.
+crossings of the specification's ranges, 22 to 25 from reading the plan.
 
 .. list-table::
    :header-rows: 1
