@@ -158,6 +158,14 @@ def bench(schedule, saves, data_file):
         "",
         f".tran 1n {schedule.stop + TAIL:.12g} 0 {schedule.rate.max_step}",
         "",
+        *control(saves, data_file),
+    ]
+    return "\n".join(lines)
+
+
+def control(saves, data_file):
+    """The end of a transient deck: run it and write the saved vectors to data_file."""
+    return [
         ".control",
         "save " + " ".join(saves),
         "run",
@@ -168,7 +176,6 @@ def bench(schedule, saves, data_file):
         ".end",
         "",
     ]
-    return "\n".join(lines)
 
 
 def _levels(pwl):

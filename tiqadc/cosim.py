@@ -113,15 +113,7 @@ def deck(levels, holds, vvp, vdd, saves, data_file):
         "",
         f".tran 1n {stop:.12g} 0 {converter.MAX_STEP}",
         "",
-        ".control",
-        "save " + " ".join(saves),
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data_file} " + " ".join(saves),
-        ".endc",
-        ".end",
-        "",
+        *converter.control(saves, data_file),
     ]
     return "\n".join(lines)
 
