@@ -1,39 +1,76 @@
-PYTHON ?= python3
+# the machine's python builds the project's venv, and every Python step runs in that venv
+HOST_PYTHON := $(shell command -v python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+VENV_READY := $(VENV)/.installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit rules signoff ramp layout layout-plot crossings flow cosim logic thresholds plots clean FORCE
+.PHONY: all test tools unit rules signoff ramp layout layout-plot crossings decision-extra flow cosim logic \
+	thresholds plots clean FORCE
 
 all: build/ramp_codes.png
 
-ramp:
+# Debian packages, installed where the machine lacks them
+build/.debian:
+	@mkdir -p build
+	@missing=""; \
+	  $(HOST_PYTHON) -c "import ensurepip" 2>/dev/null || missing="$$missing python3-venv"; \
+	  command -v iverilog >/dev/null || missing="$$missing iverilog"; \
+	  if [ -n "$$missing" ]; then \
+	    echo "installing from Debian:$$missing"; \
+	    apt-get update -q && apt-get install -y -q $$missing; \
+	  fi
+	@touch $@
+
+$(VENV_READY): requirements.txt build/.debian
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	@touch $@
+
+# tools that the benches, the flow and sign-off call, and that no package here installs
+tools: $(VENV_READY)
+	@for tool in ngspice signoff make iverilog vvp yosys openroad; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || \
+	  { echo "missing OpenROAD flow scripts in $${FLOW_HOME:-/opt/orfs/flow}"; exit 1; }
+	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || \
+	  { echo "missing the IHP SG13G2 kit in $${PDK_ROOT:-/opt/pdk}"; exit 1; }
+
+ramp: $(VENV_READY)
+	@command -v ngspice >/dev/null || { echo "missing tool: ngspice"; exit 1; }
 	$(PYTHON) -m tiqadc.bench_ramp
 
 build/ramp_codes.png: ramp
 	$(PYTHON) -m tiqadc.plot_ramp build/run/ramp $@
 
-test: unit rules signoff
+test: tools unit rules signoff
 
-unit:
+unit: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
-rules: build/gds/tiq_array.gds
+rules: build/gds/tiq_array.gds $(VENV_READY)
 	$(PYTHON) -m layout.rules $<
 
 # the configurations run side by side, each into its own log, printed in turn once all have ended
 SIGNOFF_LOGS = $(CONFIGS:signoff/%.toml=build/signoff-logs/%.log)
 
-signoff: layout
+signoff: layout tools
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build/signoff-logs
 	@status=0; $(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) $(SIGNOFF_LOGS) || status=$$?; \
 	  cat $(SIGNOFF_LOGS); exit $$status
 
-# The three configurations share the machine's cores. A command bench by itself runs one ngspice on
-# each core, which under sign-off put about 60 processes on 8 cores, so here a command bench runs
-# two at a time and the crossings two benches at a time.
+# The three configurations share the machine's cores. ngspice took about a sixth more CPU time a
+# run with 16 processes on the 8 cores than with 10, so sign-off is held near 10: a command bench
+# runs two ngspice at a time, the converter's configuration five benches at a time, and the
+# crossings one.
 SIGNOFF_TIQ_JOBS ?= 2
-SIGNOFF_OPTIONS_tiq_crossings = -j 2
+SIGNOFF_OPTIONS_tiq_adc = -j 5
+SIGNOFF_OPTIONS_tiq_crossings = -j 1
 
 build/signoff-logs/%.log: FORCE
 	@TIQ_JOBS=$(SIGNOFF_TIQ_JOBS) signoff run $(SIGNOFF_OPTIONS_$*) signoff/$*.toml > $@ 2>&1
@@ -41,30 +78,30 @@ build/signoff-logs/%.log: FORCE
 FORCE:
 
 # the threshold table of the sequencer's testbench, from the threshold model at typical
-thresholds:
+thresholds: $(VENV_READY)
 	$(PYTHON) -m tiqadc.bench_model --table tests/cases/thresholds_tt.txt
 
 # the sequencer's testbench and reset test in Icarus, logs in build/logic
-logic:
+logic: $(VENV_READY)
 	$(PYTHON) -m tiqadc.bench_logic
 
 # the sequencer through the stock OpenROAD flow into build/flow, with its slack and violations
-flow:
+flow: $(VENV_READY)
 	$(PYTHON) -m tiqadc.bench_flow
 
-# the whole converter at typical with the sequencer's RTL in Icarus as its clock and strobe source,
-# outside CI (codes in build/cosim/codes.txt)
-cosim:
+# the co-simulation bench by hand at typical, the same bench that sign-off runs at every corner
+# (codes in build/run/cosim/codes.txt)
+cosim: $(VENV_READY)
 	$(PYTHON) -m tiqadc.cosim
 
 layout: build/gds/tiq_array.gds
 
-build/gds/tiq_array.gds: layout/tiq_array.py spice/tiq_array.sp
+build/gds/tiq_array.gds: layout/tiq_array.py spice/tiq_array.sp $(VENV_READY)
 	$(PYTHON) -m layout.tiq_array
 
 # the datasheet's curves from the spec folder of a sign-off run of tiq_adc
 SIGNOFF_SPEC ?= build/signoff/tiq_adc/spec
-plots:
+plots: $(VENV_READY)
 	$(PYTHON) -m tiqadc.plot_datasheet $(SIGNOFF_SPEC) doc
 	$(PYTHON) -m tiqadc.plot_ramp $(SIGNOFF_SPEC)/ramp/tt_1p20V_27C doc/ramp_codes.png
 
@@ -75,7 +112,7 @@ layout-plot: build/gds/tiq_array.gds
 # out, outside CI (make -j2 crossings runs two crossings at once)
 CROSSINGS := ss_1p32V_m40C ff_1p08V_85C sf_1p08V_m40C fs_1p32V_m40C tt_1p08V_m40C tt_1p32V_m40C \
 	ff_1p32V_m40C_wcs ss_1p08V_85C_bcs
-CROSSING_BENCHES := bank noise idle decision
+CROSSING_BENCHES := bank noise idle decision decision_same
 
 crossings: $(CROSSINGS:%=build/crossings/%.txt)
 	@cat $^
@@ -87,6 +124,22 @@ build/crossings/%.txt: build/gds/tiq_array.gds
 	    --out build/crossings/$$bench-$* > build/crossings/$$bench-$*.log 2>&1 || status=1; \
 	  grep "^$$bench $*:" build/crossings/$$bench-$*.log || echo "$$bench $*: no result"; \
 	done > $@.part; mv $@.part $@; exit $$status
+
+# decision cases after a conversion on the same side at the five corners, and at 1 MS/s at the ends
+# of the decision row's range, outside CI (make -j2 decision-extra runs two at once)
+CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C sf_1p32V_85C fs_1p08V_85C
+EXTRA_RUNS := $(CORNERS:%=decision_same@%) decision_fast@ss_1p08V_m40C decision_fast@ff_1p32V_85C
+
+decision-extra: $(EXTRA_RUNS:%=build/extra/%.txt)
+	@cat $^
+
+build/extra/%.txt: build/gds/tiq_array.gds tools
+	@mkdir -p build/extra
+	@bench=$(word 1,$(subst @, ,$*)); corner=$(word 2,$(subst @, ,$*)); \
+	  signoff sim signoff/tiq_adc.toml $$bench --corner $$corner --samples 0 --out build/extra/$* \
+	    > build/extra/$*.log 2>&1; status=$$?; \
+	  grep "^$$bench $$corner:" build/extra/$*.log > $@.part || echo "$$bench $$corner: no result" > $@.part; \
+	  mv $@.part $@; exit $$status
 
 clean:
 	rm -rf build

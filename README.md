@@ -67,25 +67,35 @@ four planted faults were caught, and the run took 31.5 minutes on 8 cores.
 
 ## Use
 
-On a fresh machine of this project's kind (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Icarus
-Verilog, Yosys and OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3 with venv):
+On a fresh machine of this project's kind (ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Yosys
+and OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3), two commands do all the set-up:
 
 ```
 make              # converts the 128-conversion ramp at typical and plots the code sequence into build/
 make test         # what CI runs: the unit tests, the layout and its rule checks, then signoff on
                   # every configuration in signoff/, side by side, each log printed when all end
+```
+
+Both build the project's venv in `build/venv` from `requirements.txt` (numpy, scipy, matplotlib,
+klayout, pytest) when it is missing or older than that file, and run every Python step in it. Where
+the machine lacks them, they install Debian's `python3-venv` and `iverilog` with apt-get, which
+needs root. `make test` also checks for ngspice, signoff, Icarus Verilog, Yosys, OpenROAD, the flow
+scripts and the kit, and stops naming the first one missing. `.ci/run` only calls `make test`.
+
+Other targets, none of them part of CI:
+
+```
 make logic        # the sequencer's testbench and reset test in Icarus
 make flow         # the sequencer through the stock OpenROAD flow, with its slack and violations
-make cosim        # the whole converter at typical, clocked by the sequencer's RTL through d_cosim
+make cosim        # the converter clocked by the sequencer's RTL through d_cosim, at typical
 make thresholds   # rewrites the sequencer testbench's threshold table from the model at typical
-make -j2 crossings  # the shortest benches at the crossings of the specification's ranges
+make -j2 crossings        # the shortest benches at the crossings of the specification's ranges
+make -j2 decision-extra   # decision cases after a conversion on the same side at the five corners,
+                          # and the decision cases at 1 MS/s at ss 1.08 V -40 C and ff 1.32 V 85 C
+make settling     # track settling and the largest source resistance at both rates, five corners
 make layout-plot  # redraws doc/tiq_array_layout.png
 make plots SIGNOFF_SPEC=DIR  # redraws the datasheet's curves from a sign-off run's spec folder
 ```
-
-`pip install -r requirements.txt` gives the Python packages (numpy, scipy, matplotlib, klayout,
-pytest). `.ci/run` makes a venv with them, installs Icarus Verilog from Debian where it is missing,
-and calls `make test`. `make cosim`, `make crossings` and `make plots` are not part of CI.
 
 Sign-off needs the `signoff` command, which is installed on the project's machines and is not part of
 this repository. `signoff run signoff/tiq_adc.toml` simulates every bench at its corners and holds
