@@ -21,23 +21,23 @@ xarray vh en en_b
 + vdd 0 tiq_array
 
 * latches as the array's load
-xlatch1 t1 tb1 en en_b q1 qb1 vdd 0 tiq_latch
-xlatch2 t2 tb2 en en_b q2 qb2 vdd 0 tiq_latch
-xlatch3 t3 tb3 en en_b q3 qb3 vdd 0 tiq_latch
-xlatch4 t4 tb4 en en_b q4 qb4 vdd 0 tiq_latch
-xlatch5 t5 tb5 en en_b q5 qb5 vdd 0 tiq_latch
-xlatch6 t6 tb6 en en_b q6 qb6 vdd 0 tiq_latch
-xlatch7 t7 tb7 en en_b q7 qb7 vdd 0 tiq_latch
-xlatch8 t8 tb8 en en_b q8 qb8 vdd 0 tiq_latch
-xlatch9 t9 tb9 en en_b q9 qb9 vdd 0 tiq_latch
-xlatch10 t10 tb10 en en_b q10 qb10 vdd 0 tiq_latch
-xlatch11 t11 tb11 en en_b q11 qb11 vdd 0 tiq_latch
-xlatch12 t12 tb12 en en_b q12 qb12 vdd 0 tiq_latch
-xlatch13 t13 tb13 en en_b q13 qb13 vdd 0 tiq_latch
-xlatch14 t14 tb14 en en_b q14 qb14 vdd 0 tiq_latch
-xlatch15 t15 tb15 en en_b q15 qb15 vdd 0 tiq_latch
+xlatch1 t1 tb1 en q1 qb1 vdd 0 tiq_latch
+xlatch2 t2 tb2 en q2 qb2 vdd 0 tiq_latch
+xlatch3 t3 tb3 en q3 qb3 vdd 0 tiq_latch
+xlatch4 t4 tb4 en q4 qb4 vdd 0 tiq_latch
+xlatch5 t5 tb5 en q5 qb5 vdd 0 tiq_latch
+xlatch6 t6 tb6 en q6 qb6 vdd 0 tiq_latch
+xlatch7 t7 tb7 en q7 qb7 vdd 0 tiq_latch
+xlatch8 t8 tb8 en q8 qb8 vdd 0 tiq_latch
+xlatch9 t9 tb9 en q9 qb9 vdd 0 tiq_latch
+xlatch10 t10 tb10 en q10 qb10 vdd 0 tiq_latch
+xlatch11 t11 tb11 en q11 qb11 vdd 0 tiq_latch
+xlatch12 t12 tb12 en q12 qb12 vdd 0 tiq_latch
+xlatch13 t13 tb13 en q13 qb13 vdd 0 tiq_latch
+xlatch14 t14 tb14 en q14 qb14 vdd 0 tiq_latch
+xlatch15 t15 tb15 en q15 qb15 vdd 0 tiq_latch
 
-.dc vin 0 {vdd} 0.5m
+.dc vin {0.1*vdd} {0.9*vdd} 0.5m
 
 .control
 save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)

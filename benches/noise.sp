@@ -30,23 +30,23 @@ xarray vh en en_b
 + vdd 0 tiq_array
 
 * latches as the array's load
-xlatch1 t1 tb1 en_w en_b q1 qb1 vdd 0 tiq_latch
-xlatch2 t2 tb2 en_w en_b q2 qb2 vdd 0 tiq_latch
-xlatch3 t3 tb3 en_w en_b q3 qb3 vdd 0 tiq_latch
-xlatch4 t4 tb4 en_w en_b q4 qb4 vdd 0 tiq_latch
-xlatch5 t5 tb5 en_w en_b q5 qb5 vdd 0 tiq_latch
-xlatch6 t6 tb6 en_w en_b q6 qb6 vdd 0 tiq_latch
-xlatch7 t7 tb7 en_w en_b q7 qb7 vdd 0 tiq_latch
-xlatch8 t8 tb8 en_w en_b q8 qb8 vdd 0 tiq_latch
-xlatch9 t9 tb9 en_w en_b q9 qb9 vdd 0 tiq_latch
-xlatch10 t10 tb10 en_w en_b q10 qb10 vdd 0 tiq_latch
-xlatch11 t11 tb11 en_w en_b q11 qb11 vdd 0 tiq_latch
-xlatch12 t12 tb12 en_w en_b q12 qb12 vdd 0 tiq_latch
-xlatch13 t13 tb13 en_w en_b q13 qb13 vdd 0 tiq_latch
-xlatch14 t14 tb14 en_w en_b q14 qb14 vdd 0 tiq_latch
-xlatch15 t15 tb15 en_w en_b q15 qb15 vdd 0 tiq_latch
+xlatch1 t1 tb1 en_w q1 qb1 vdd 0 tiq_latch
+xlatch2 t2 tb2 en_w q2 qb2 vdd 0 tiq_latch
+xlatch3 t3 tb3 en_w q3 qb3 vdd 0 tiq_latch
+xlatch4 t4 tb4 en_w q4 qb4 vdd 0 tiq_latch
+xlatch5 t5 tb5 en_w q5 qb5 vdd 0 tiq_latch
+xlatch6 t6 tb6 en_w q6 qb6 vdd 0 tiq_latch
+xlatch7 t7 tb7 en_w q7 qb7 vdd 0 tiq_latch
+xlatch8 t8 tb8 en_w q8 qb8 vdd 0 tiq_latch
+xlatch9 t9 tb9 en_w q9 qb9 vdd 0 tiq_latch
+xlatch10 t10 tb10 en_w q10 qb10 vdd 0 tiq_latch
+xlatch11 t11 tb11 en_w q11 qb11 vdd 0 tiq_latch
+xlatch12 t12 tb12 en_w q12 qb12 vdd 0 tiq_latch
+xlatch13 t13 tb13 en_w q13 qb13 vdd 0 tiq_latch
+xlatch14 t14 tb14 en_w q14 qb14 vdd 0 tiq_latch
+xlatch15 t15 tb15 en_w q15 qb15 vdd 0 tiq_latch
 
-.dc vin 0 {vdd} 0.5m
+.dc vin {0.1*vdd} {0.9*vdd} 0.5m
 
 * each channel is biased where its first output equals the second inverter's trip level
 .control
@@ -64,7 +64,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch1.o1)=v(xarray.xch1.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch1.o1) vin dec 20 1k 10meg
+noise v(xarray.xch1.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch1.o1))
@@ -75,7 +75,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch2.o1)=v(xarray.xch2.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch2.o1) vin dec 20 1k 10meg
+noise v(xarray.xch2.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch2.o1))
@@ -86,7 +86,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch3.o1)=v(xarray.xch3.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch3.o1) vin dec 20 1k 10meg
+noise v(xarray.xch3.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch3.o1))
@@ -97,7 +97,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch4.o1)=v(xarray.xch4.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch4.o1) vin dec 20 1k 10meg
+noise v(xarray.xch4.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch4.o1))
@@ -108,7 +108,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch5.o1)=v(xarray.xch5.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch5.o1) vin dec 20 1k 10meg
+noise v(xarray.xch5.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch5.o1))
@@ -119,7 +119,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch6.o1)=v(xarray.xch6.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch6.o1) vin dec 20 1k 10meg
+noise v(xarray.xch6.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch6.o1))
@@ -130,7 +130,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch7.o1)=v(xarray.xch7.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch7.o1) vin dec 20 1k 10meg
+noise v(xarray.xch7.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch7.o1))
@@ -141,7 +141,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch8.o1)=v(xarray.xch8.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch8.o1) vin dec 20 1k 10meg
+noise v(xarray.xch8.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch8.o1))
@@ -152,7 +152,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch9.o1)=v(xarray.xch9.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch9.o1) vin dec 20 1k 10meg
+noise v(xarray.xch9.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch9.o1))
@@ -163,7 +163,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch10.o1)=v(xarray.xch10.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch10.o1) vin dec 20 1k 10meg
+noise v(xarray.xch10.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch10.o1))
@@ -174,7 +174,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch11.o1)=v(xarray.xch11.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch11.o1) vin dec 20 1k 10meg
+noise v(xarray.xch11.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch11.o1))
@@ -185,7 +185,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch12.o1)=v(xarray.xch12.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch12.o1) vin dec 20 1k 10meg
+noise v(xarray.xch12.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch12.o1))
@@ -196,7 +196,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch13.o1)=v(xarray.xch13.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch13.o1) vin dec 20 1k 10meg
+noise v(xarray.xch13.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch13.o1))
@@ -207,7 +207,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch14.o1)=v(xarray.xch14.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch14.o1) vin dec 20 1k 10meg
+noise v(xarray.xch14.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch14.o1))
@@ -218,7 +218,7 @@ setplot dc1
 meas dc vbias when v(xarray.xch15.o1)=v(xarray.xch15.o2)
 set bias = $&vbias
 alter vin dc = $&vbias
-noise v(xarray.xch15.o1) vin dec 20 1k 10meg
+noise v(xarray.xch15.o1) vin dec 20 1k 50meg
 set onoise = $&onoise_total
 ac lin 1 1k 1k
 let gain = abs(v(xarray.xch15.o1))

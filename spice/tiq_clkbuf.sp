@@ -15,7 +15,7 @@ xsmp_c_p smp_c smp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * strobe, true phase for footers and latch enables
 xen_1_n en_1 stb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ fan-out of six
 xen_1_p en_1 stb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xen_n en en_1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ 0.3 pF in under 1 ns at ss
+xen_n en en_1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ about 0.1 pF of footer and keeper gates and the rails
 xen_p en en_1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * strobe, complement phase for headers
@@ -23,16 +23,12 @@ xen_b_1_n en_b_1 stb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xen_b_1_p en_b_1 stb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xen_b_2_n en_b_2 en_b_1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ taper of three
 xen_b_2_p en_b_2 en_b_1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xen_b_n en_b en_b_2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ 0.3 pF, matched to en
+xen_b_n en_b en_b_2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ about 0.15 pF, the same drive as en
 xen_b_p en_b en_b_2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 
 * late write enable for the latches
-* en_w rises 15 ns after en at typical (11 to 22 ns over the specification's ranges), after the
-* channels' glitch at the rise has passed. The large input pMOS of the upper channels keeps its
-* drain at vdd while the strobe is low, that charge lands on o1 at the rise, and with 0.25 LSB of
-* overdrive t took up to 10 ns at ss to recover. en_w falls 1 to 3 ns after en, while the channels'
-* keepers already hold t, so latch and channel keep the same answer. One delay serves all fifteen
-* latches, so they are written at one instant and only one slow edge draws crossover current.
+* en_w rises 11 to 22 ns after en, once the channels' glitch at the rise has passed, and falls 1 to
+* 3 ns after en, while the channels' keepers already hold t. One delay serves all fifteen latches.
 xdelay_n en_d en vss vss sg13_lv_nmos w=0.15u l=6u ng=1 $ slow pull-down sets the delay
 xdelay_p en_d en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xdelay_c vdd en_d vdd vdd sg13_lv_pmos w=4u l=3u ng=1 $ gate capacitor, no gate leakage while idle

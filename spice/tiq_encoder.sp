@@ -2,7 +2,7 @@
 
 * 2:1 transmission-gate multiplexer, y = s ? one : zero
 .subckt tiq_encoder_mux zero one s sb y vdd vss
-xone_n y s one vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ a latch output drives up to six gates
+xone_n y s one vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ q8 and qb8 drive eight gates each
 xone_p y sb one vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
 xzero_n y sb zero vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xzero_p y s zero vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
@@ -12,7 +12,7 @@ xzero_p y s zero vdd sg13_lv_pmos w=0.75u l=0.13u ng=1
 .subckt tiq_encoder_buffer a y vdd vss
 xfirst_n mid a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xfirst_p mid a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xlast_n y mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ flip-flop input and about 10 fF of wire
+xlast_n y mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ flip-flop input and 10 fF of wire to the pin
 xlast_p y mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends tiq_encoder_buffer
 
@@ -42,5 +42,18 @@ xmux0_low m0_1 m0_5 q4 qb4 m0_low vdd vss tiq_encoder_mux
 xmux0_high m0_9 m0_13 q12 qb12 m0_high vdd vss tiq_encoder_mux
 xmux0 m0_low m0_high q8 qb8 m0 vdd vss tiq_encoder_mux
 xbuffer0 m0 b0 vdd vss tiq_encoder_buffer
+
+* wire estimates of the tree, 0.2 fF/um across a row as wide as the latch row
+cwire_m0_1 m0_1 vss 3f $ 15 um
+cwire_m0_5 m0_5 vss 3f
+cwire_m0_9 m0_9 vss 3f
+cwire_m0_13 m0_13 vss 3f
+cwire_m0_low m0_low vss 6f $ 30 um
+cwire_m0_high m0_high vss 6f
+cwire_m1_low m1_low vss 6f
+cwire_m1_high m1_high vss 6f
+cwire_m0 m0 vss 2f $ 10 um to the buffers
+cwire_m1 m1 vss 2f
+cwire_m2 m2 vss 2f
 
 .ends tiq_encoder

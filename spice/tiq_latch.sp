@@ -1,9 +1,7 @@
 * strobed latch of one tiq channel
-.subckt tiq_latch d db en en_b q qb vdd vss
+.subckt tiq_latch d db en q qb vdd vss
 
-* write stacks
-* The enable device is placed on the state node, so a floating d or db couples
-* only into the inner node of its stack while en is low. en_b is not needed.
+* write stacks, enable device on the state node
 xenable_d state_b en write_d vss sg13_lv_nmos w=1u l=0.13u ng=1 $ overwrites the keeper at sf
 xdata_d write_d d vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ about 1 fF on d
 xenable_db state en write_db vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -2,9 +2,7 @@
 .subckt tiq_sample vin vh smp_t smp_c fast vdd vss
 
 * switch
-* Both devices are weakest near 0.55 V at ss and cold. A step from either end of the range to
-* that level through 1 kohm onto the hold capacitor and the array's 1.5 pF settles to 0.1 LSB
-* within 1.0 us, which serves 100 kS/s but not the 0.8 us track time of 1 MS/s.
+* Both devices are weakest near 0.55 V at ss and cold. The pair alone settles for 100 kS/s only.
 xswitch_n vin smp_t vh vss sg13_lv_nmos w=8u l=0.13u ng=2
 xswitch_p vin smp_c vh vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
@@ -13,10 +11,8 @@ xdummy_n vh smp_c vh vss sg13_lv_nmos w=4u l=0.13u ng=1
 xdummy_p vh smp_t vh vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * wide switch enables, fast high only
-* wide_t and wide_c are each one gate from smp_t and smp_c. With fast low they sit at 0 and vdd,
-* so the wide switch and its dummies never move at 100 kS/s. Only the devices that open the
-* switch at the hold are wide. The stacks that close it as tracking starts are off with fast
-* low, and are minimum size so that the block leaks under 5 nA more at ff 1.32 V 85 C.
+* With fast low, wide_t and wide_c sit at 0 and vdd, so the wide switch never moves at 100 kS/s.
+* The stacks that close it as tracking starts are off then, and minimum size to keep its leakage low.
 xfast_b_n fast_b fast vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xfast_b_p fast_b fast vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xwide_t_n1 wide_t smp_c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ 24 um of gates, the drive per gate width of smp_t
@@ -28,11 +24,7 @@ xwide_c_p2 wide_c fast vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ holds wide_c h
 xwide_c_n1 wide_c smp_t wide_c_s vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xwide_c_n2 wide_c_s fast vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* wide switch for 1 MS/s
-* With the pair alone a step from either end of the range to 0.55 V, where both devices are
-* weakest at ss and cold, was 0.20 LSB off after 0.8 us. Beside the pair this switch leaves
-* 0.003 LSB at the worst level and corner, a thirtieth of the held-error budget, which the kick
-* mostly takes. Widths of 4/8 um and 8/16 um left 0.046 and 0.012 LSB.
+* wide switch for 1 MS/s, beside the pair
 xwide_n vin wide_t vh vss sg13_lv_nmos w=12u l=0.13u ng=3
 xwide_p vin wide_c vh vdd sg13_lv_pmos w=24u l=0.13u ng=6
 
@@ -41,13 +33,16 @@ xwide_dummy_n vh wide_c vh vss sg13_lv_nmos w=6u l=0.13u ng=2
 xwide_dummy_p vh wide_t vh vdd sg13_lv_pmos w=12u l=0.13u ng=3
 
 * hold capacitor, 20 pF
-* The array's kick on vh, about 34 fC at typical, is 0.07 LSB here. 16 pF left 0.101 LSB at
-* sf 1.08 V -40 C. Each plate is 4 pF, 51.64 um square at 1.5 fF/um2. Change the count, not the
-* plate, to resize it.
+* Sized for the array's kick on vh (about 34 fC at typical, 0.07 LSB here). Each plate is 4 pF,
+* 51.64 um square at 1.5 fF/um2, so resize it by the count of plates.
 xhold_1 vh vss cap_cmim w=51.64u l=51.64u
 xhold_2 vh vss cap_cmim w=51.64u l=51.64u
 xhold_3 vh vss cap_cmim w=51.64u l=51.64u
 xhold_4 vh vss cap_cmim w=51.64u l=51.64u
 xhold_5 vh vss cap_cmim w=51.64u l=51.64u
+
+* wire estimates of the wide switch's gate lines, 20 um each
+cwire_wide_t wide_t vss 4f
+cwire_wide_c wide_c vss 4f
 
 .ends tiq_sample
