@@ -33,8 +33,13 @@ module tiq_seq (
   assign reset_n = reset_sync[1];
 
   // synchronisers for the core's inputs
-  // The group is taken only when two successive samples agree. Its bits must reach the sequencer
-  // within one clock (50 ns) of each other, so that a mix of two writes never fills two samples.
+  // The group is taken only when two successive samples agree, so a write acts at the first
+  // boundary more than three clocks after its last bit. Its bits must reach the sequencer within
+  // one clock (50 ns) of each other, and the next write must start more than one clock after the
+  // last bit of this one (51 ns, with the flip-flops' aperture). An edge then samples every write
+  // whole before the next begins, so no two successive samples can hold the same mix. Two writes
+  // 50 ns apart in opposite bit orders (low 7 to 8 with bit 3 first, then back with bits 0 to 2
+  // first) can be sampled twice as low 15.
   logic [11:0] group_meta, group_sync, group_last;
   logic [1:0]  enable_sync;
   logic [2:0]  clear_sync;
