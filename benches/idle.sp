@@ -15,8 +15,10 @@ TIQ converter, supply current with the strobe low
 vdd vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* three input levels, 80 us each: two conversions, 30 us tracking, 30 us holding
-vin vsrc 0 PWL(0 {0.1*vdd} 79.99u {0.1*vdd} 80u {0.5*vdd} 159.99u {0.5*vdd} 160u {0.9*vdd} 240u {0.9*vdd})
+* three input levels with fast low and one with fast high, 80 us each: two conversions, 30 us
+* tracking, 30 us holding
+vin vsrc 0 PWL(0 {0.1*vdd} 79.99u {0.1*vdd} 80u {0.5*vdd} 159.99u {0.5*vdd} 160u {0.9*vdd} 239.99u {0.9*vdd}
++ 240u {0.5*vdd} 320u {0.5*vdd})
 rsrc vsrc vin 1k
 cpin vin 0 1p
 
@@ -26,19 +28,23 @@ vsmp smp_in 0 PWL(0 {vdd}
 + 85u {vdd} 85.001u 0 85.15u 0 85.151u {vdd} 95u {vdd} 95.001u 0 95.15u 0 95.151u {vdd} 130u {vdd} 130.001u 0
 + 160u 0 160.001u {vdd}
 + 165u {vdd} 165.001u 0 165.15u 0 165.151u {vdd} 175u {vdd} 175.001u 0 175.15u 0 175.151u {vdd} 210u {vdd} 210.001u 0
-+ 240u 0)
++ 240u 0 240.001u {vdd}
++ 245u {vdd} 245.001u 0 245.15u 0 245.151u {vdd} 255u {vdd} 255.001u 0 255.15u 0 255.151u {vdd} 290u {vdd} 290.001u 0
++ 320u 0)
 vstb stb_in 0 PWL(0 0
 + 5.05u 0 5.051u {vdd} 5.1u {vdd} 5.101u 0 15.05u 0 15.051u {vdd} 15.1u {vdd} 15.101u 0
 + 85.05u 0 85.051u {vdd} 85.1u {vdd} 85.101u 0 95.05u 0 95.051u {vdd} 95.1u {vdd} 95.101u 0
 + 165.05u 0 165.051u {vdd} 165.1u {vdd} 165.101u 0 175.05u 0 175.051u {vdd} 175.1u {vdd} 175.101u 0
-+ 240u 0)
++ 245.05u 0 245.051u {vdd} 245.1u {vdd} 245.101u 0 255.05u 0 255.051u {vdd} 255.1u {vdd} 255.101u 0
++ 320u 0)
+vfast fast_in 0 PWL(0 0 240u 0 240.001u {vdd})
 vclk clk_in 0 PULSE(0 {vdd} 5.15u 1n 1n 5u 10u)
 xbuf_smp smp smp_in vdd_bench 0 sg13g2_buf_1
 xbuf_stb stb stb_in vdd_bench 0 sg13g2_buf_1
 xbuf_clk clk clk_in vdd_bench 0 sg13g2_buf_1
+xbuf_fast fast fast_in vdd_bench 0 sg13g2_buf_1
 
-* 100 kS/s, fast tied low
-xdut vin smp stb 0 b0 b1 b2 b3 vdd 0 tiq_adc
+xdut vin smp stb fast b0 b1 b2 b3 vdd 0 tiq_adc
 xflop0 q0 clk b0 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 xflop1 q1 clk b1 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 xflop2 q2 clk b2 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
@@ -46,7 +52,7 @@ xflop3 q3 clk b3 vdd_bench vdd_bench 0 sg13g2_dfrbpq_1
 
 * the first setting of the idle bench's retry list, for a run by hand
 .option reltol=5e-5 method=gear
-.tran 1n 240u 0 1u
+.tran 1n 320u 0 1u
 
 * the last 25 us of each 30 us window, after the edges have settled
 .control
@@ -57,7 +63,7 @@ run
 * a failed operating point leaves the latches at mid-supply, so each must sit on a rail
 * after the two conversions of every level
 let unsettled_latches = 0
-foreach when 49u 129u 209u
+foreach when 49u 129u 209u 289u
   meas tran supply find v(vdd) at=$when
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     meas tran stored find v(xdut.q$k) at=$when
@@ -74,12 +80,16 @@ meas tran mid_track avg vdd#branch from=105u to=130u
 meas tran mid_hold avg vdd#branch from=135u to=160u
 meas tran high_track avg vdd#branch from=185u to=210u
 meas tran high_hold avg vdd#branch from=215u to=240u
+meas tran fast_track avg vdd#branch from=265u to=290u
+meas tran fast_hold avg vdd#branch from=295u to=320u
 let i_low_track_ua = -1e6 * low_track
 let i_low_hold_ua = -1e6 * low_hold
 let i_mid_track_ua = -1e6 * mid_track
 let i_mid_hold_ua = -1e6 * mid_hold
 let i_high_track_ua = -1e6 * high_track
 let i_high_hold_ua = -1e6 * high_hold
+let i_fast_track_ua = -1e6 * fast_track
+let i_fast_hold_ua = -1e6 * fast_hold
 let i_idle_ua = i_low_track_ua
 if i_low_hold_ua > i_idle_ua
   let i_idle_ua = i_low_hold_ua
@@ -96,7 +106,14 @@ end
 if i_high_hold_ua > i_idle_ua
   let i_idle_ua = i_high_hold_ua
 end
+if i_fast_track_ua > i_idle_ua
+  let i_idle_ua = i_fast_track_ua
+end
+if i_fast_hold_ua > i_idle_ua
+  let i_idle_ua = i_fast_hold_ua
+end
 print i_low_track_ua i_low_hold_ua i_mid_track_ua i_mid_hold_ua i_high_track_ua i_high_hold_ua
+print i_fast_track_ua i_fast_hold_ua
 print i_idle_ua
 print unsettled_latches
 .endc

@@ -264,3 +264,19 @@ CI over its 30 minutes again
    two benches at a time, and the next CI run took 31.5 minutes with the same figures. Its command
    benches still took 183 CPU-minutes of ngspice, so the run stays bound by the CPU time of the
    converter's transients. The CI time stays open.
+
+Paths lowered by ngspice in the co-simulation
+   Under sign-off the co-simulation could not load its Icarus image, because ngspice lowers the case
+   of the whole deck, quoted paths included, and the corner's folder name (tt_1p20V_27C) holds
+   capitals. The deck now names the image by its file name alone, since ngspice runs in its folder.
+
+Time reversal at the 1 MS/s capture
+   With the co-simulation at 1 MS/s, the shim printed "time reversal" 50 ns after each capture, where
+   valid falls while the sample switch is still charging the hold capacitor to the next level.
+   ngspice rejected steps of 1 to 12 ns that had already passed the clock edge. The step source now
+   also carries a point every 1 ns from each capture until 10 ns after valid falls, and the runs at
+   tt, ss and ff had no reversal.
+
+Equal time points in the co-simulation's data
+   The first measurement of the co-simulation rejected its data where two time points 1 ns after a
+   hold printed equal in wrdata's digits. It now fails only on time that goes back.

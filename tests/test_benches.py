@@ -89,6 +89,18 @@ def test_decision_starts_each_case_from_the_other_side():
         assert (measure.ideal_code(far, LADDER) >= channel) != (measure.ideal_code(level, LADDER) >= channel)
 
 
+def test_same_side_cases_keep_the_tested_latch():
+    lsb = measure.lsb(LADDER)
+    plan = bench_decision.same_side_cases(LADDER)
+    assert len(plan) == 2 * len(bench_decision.SAME_SIDE_CHANNELS)
+    for far, level, channel, side in plan:
+        threshold = LADDER[channel - 1]
+        step = 1 if side == "above" else -1
+        assert level == pytest.approx(threshold + step * 0.25 * lsb)
+        assert far == pytest.approx(threshold + step * 1.5 * lsb)
+        assert (measure.ideal_code(far, LADDER) >= channel) == (measure.ideal_code(level, LADDER) >= channel)
+
+
 # bank figures
 
 def test_bank_figures_from_a_known_sweep():
@@ -279,6 +291,23 @@ def test_a_gap_delays_the_later_conversions_only():
     assert schedule.hold(start) == pytest.approx(converter.FIRST_HOLD + start * converter.PERIOD)
 
 
+
+def test_a_run_with_a_gap_takes_the_longer_step():
+    plain = converter.bench(converter.Schedule.warmed([0.5, 0.6]), ["v(vin)"], "out.txt")
+    waiting = converter.bench(converter.Schedule.warmed([0.5, 0.6], gaps={1: 1e-3}), ["v(vin)"], "out.txt")
+    assert plain.split(".tran", 1)[1].split()[3] == converter.MAX_STEP
+    assert waiting.split(".tran", 1)[1].split()[3] == converter.GAP_MAX_STEP
+
+
+def test_a_decision_run_warms_up_on_its_first_far_conversion(tmp_path):
+    runs, _ = converter.simulate(FakeSetup(tmp_path, [], latch_level=1.2), "decision",
+                                 [[0.1, 0.5, 0.9, 0.4]], ["v(vin)"], 1, {0: {1: 1e-3, 3: 1e-3}}, warmed=False)
+    schedule = runs[0][0]
+    assert schedule.levels == [0.1, 0.5, 0.9, 0.4]
+    assert list(schedule.judged) == [1, 2, 3]
+    assert schedule.hold(1) - schedule.hold(0) == pytest.approx(converter.PERIOD + 1e-3)
+    assert schedule.hold(2) - schedule.hold(1) == pytest.approx(converter.PERIOD)
+
 def test_strobe_source_pulses_once_per_conversion():
     schedule = converter.Schedule.warmed([0.1, 0.5], gaps={1: 1e-3})
     words = [float(word) for word in schedule.pulses_pwl(0, 1, converter.HOLD_TO_STROBE, converter.STROBE).split()]
@@ -334,7 +363,7 @@ def test_a_stop_without_time_or_node_is_still_named():
 # idle bench
 
 IDLE_LOG = "\n".join(f"{name} = {value}" for name, value in zip(
-    bench_idle.FIGURES, ["0.47", "0.48", "0.41", "0.40", "0.32", "0.33", "0.48", "0"])) + "\n"
+    bench_idle.FIGURES, ["0.47", "0.48", "0.41", "0.40", "0.32", "0.33", "0.44", "0.45", "0.48", "0"])) + "\n"
 
 
 class FakeIdleSetup(FakeSetup):

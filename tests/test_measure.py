@@ -512,3 +512,41 @@ def test_judged_channels_leave_out_the_threshold_near_the_input():
 def test_judged_channels_fail_on_a_bad_input(value, margin):
     with pytest.raises(MeasureError):
         measure.judged_channels(value, 0.4 + 0.02 * np.arange(15), margin)
+
+
+# write enable delay
+
+def _ramp(time, at, rising=True, width=1e-9):
+    """A 0 to 1.2 V step at `at` with a linear edge."""
+    level = np.clip((time - at) / width, 0.0, 1.0) * 1.2
+    return level if rising else 1.2 - level
+
+
+def test_edge_delay_from_a_known_pair():
+    time = np.linspace(0, 100e-9, 2001)
+    enable, write = _ramp(time, 10e-9), _ramp(time, 25e-9)
+    assert measure.edge_delay(time, enable, write, 0.6, 0, 50e-9) == pytest.approx(15.0, abs=0.01)
+
+
+def test_edge_delay_of_falling_edges():
+    time = np.linspace(0, 100e-9, 2001)
+    enable, write = _ramp(time, 40e-9, rising=False), _ramp(time, 42e-9, rising=False)
+    assert measure.edge_delay(time, enable, write, 0.6, 20e-9, 80e-9, rising=False) == pytest.approx(2.0, abs=0.01)
+
+
+def test_edge_delay_fails_when_the_edges_are_swapped():
+    time = np.linspace(0, 100e-9, 2001)
+    with pytest.raises(MeasureError):
+        measure.edge_delay(time, _ramp(time, 25e-9), _ramp(time, 10e-9), 0.6, 0, 50e-9)
+
+
+def test_edge_delay_fails_without_an_edge_in_its_direction():
+    time = np.linspace(0, 100e-9, 2001)
+    with pytest.raises(MeasureError):
+        measure.edge_delay(time, _ramp(time, 10e-9), _ramp(time, 25e-9, rising=False), 0.6, 0, 50e-9)
+
+
+def test_edge_delay_fails_on_a_window_outside_the_run():
+    time = np.linspace(0, 100e-9, 2001)
+    with pytest.raises(MeasureError):
+        measure.edge_delay(time, _ramp(time, 10e-9), _ramp(time, 25e-9), 0.6, 0, 200e-9)

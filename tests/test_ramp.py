@@ -46,9 +46,16 @@ def test_converter_ports_put_fast_after_the_strobe():
     assert ports == ["vin", "smp", "stb", "fast", "b0", "b1", "b2", "b3", "vdd", "vss"]
 
 
-def test_idle_bench_ties_fast_low():
-    lines = [line for line in converter.deck_body("idle.sp").splitlines() if line.startswith("xdut ")]
-    assert lines == ["xdut vin smp stb 0 b0 b1 b2 b3 vdd 0 tiq_adc"]
+def test_idle_bench_raises_fast_for_its_last_window_only():
+    deck = converter.deck_body("idle.sp").splitlines()
+    assert [line for line in deck if line.startswith("xdut ")] == ["xdut vin smp stb fast b0 b1 b2 b3 vdd 0 tiq_adc"]
+    assert "xbuf_fast fast fast_in vdd_bench 0 sg13g2_buf_1" in deck
+    source = next(line for line in deck if line.startswith("vfast "))
+    words = source.split("PWL(", 1)[1].rstrip(")").split()
+    times = [float(word.replace("u", "e-6")) for word in words[0::2]]
+    levels = words[1::2]
+    # low through the three windows with fast low, high from the fourth on
+    assert levels[0] == "0" and times[1] == pytest.approx(240e-6) and levels[-1] == "{vdd}"
 
 
 @pytest.mark.parametrize("rate", [converter.SLOW, converter.FAST])

@@ -6,7 +6,7 @@ from . import converter, measure
 from .spicerun import Setup
 
 FIGURES = ["i_low_track_ua", "i_low_hold_ua", "i_mid_track_ua", "i_mid_hold_ua", "i_high_track_ua",
-           "i_high_hold_ua", "i_idle_ua", "unsettled_latches"]
+           "i_high_hold_ua", "i_fast_track_ua", "i_fast_hold_ua", "i_idle_ua", "unsettled_latches"]
 # At ss and tt 1.32 V -40 C each integration method stopped with 'timestep too small' just after a
 # strobe edge at one tolerance or another (trapezoidal at 1e-4 and gear at 2e-5 at tt, trapezoidal
 # at 1e-4 at ss), so the list alternates them. It only tightens, from the converter's 1e-4.

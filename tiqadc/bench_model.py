@@ -114,7 +114,7 @@ def noise_deck(setup, thresholds):
     control += [f"let gain{k} = abs(v(o1_{k}))" for k in range(1, model.CHANNELS + 1)]
     control += [f"echo \"gain{k} = $&gain{k}\"" for k in range(1, model.CHANNELS + 1)]
     for k in range(1, model.CHANNELS + 1):
-        control += [f"noise v(o1_{k}) vin{k} dec 20 1k 10meg", "set onoise = $&onoise_total",
+        control += [f"noise v(o1_{k}) vin{k} dec 20 1k 50meg", "set onoise = $&onoise_total",
                     f"echo \"onoise{k} = $onoise\"", "destroy all"]
     return "\n".join(lines + control + [".endc", ".end", ""])
 

@@ -21,6 +21,8 @@ INPUT_EDGE = 10e-9
 PIN_CAPACITANCE = "1p"
 SOURCE_RESISTANCE = "1k"
 MAX_STEP = "1u"
+# A run with a long wait for the leakage takes 1000 points a millisecond at 1 us, where nothing moves.
+GAP_MAX_STEP = "10u"
 WARM_UP = 1
 # simulated past the last conversion, so that its whole period lies inside the run
 TAIL = 0.5e-6
@@ -156,7 +158,7 @@ def bench(schedule, saves, data_file):
         "",
         *(f"xflop{bit} q{bit} clk b{bit} vdd_bench vdd_bench 0 sg13g2_dfrbpq_1" for bit in range(4)),
         "",
-        f".tran 1n {schedule.stop + TAIL:.12g} 0 {schedule.rate.max_step}",
+        f".tran 1n {schedule.stop + TAIL:.12g} 0 {GAP_MAX_STEP if schedule.gaps else schedule.rate.max_step}",
         "",
         *control(saves, data_file),
     ]
@@ -184,16 +186,21 @@ def _levels(pwl):
     return " ".join(word if index % 2 == 0 or float(word) == 0 else "{vdd}" for index, word in enumerate(words))
 
 
-def simulate(setup, name, segments, saves, minutes, gaps=None, rate=SLOW):
+def simulate(setup, name, segments, saves, minutes, gaps=None, rate=SLOW, warmed=True):
     """Run each segment of judged levels as its own transient, several at once.
 
-    Returns the schedule and data of each segment, and how many runs the stopped segments added.
-    A segment whose latches are not all on a rail before its first judged strobe fails.
+    Without warmed, the first WARM_UP levels of each segment are its warm-up, and gaps count from
+    its first level. Returns the schedule and data of each segment, and how many runs the stopped
+    segments added. A segment whose latches are not all on a rail before its first judged strobe
+    fails.
     """
     saves = list(saves) + [node for node in LATCHES if node not in saves]
 
     def one(index):
-        schedule = Schedule.warmed(segments[index], rate, (gaps or {}).get(index))
+        if warmed:
+            schedule = Schedule.warmed(segments[index], rate, (gaps or {}).get(index))
+        else:
+            schedule = Schedule(list(segments[index]), rate, WARM_UP, dict((gaps or {}).get(index) or {}))
         data_file = f"{name}{index}.txt"
         deck = bench(schedule, saves, data_file)
         title = setup.preamble(f"* {name}, segment {index}")

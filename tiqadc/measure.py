@@ -358,6 +358,36 @@ def t_valid(time, bits, t_rise, t_fall, expected, vdd):
     return (settled - t_rise) * 1e9, False
 
 
+def edge_delay(time, reference, delayed, level, start, stop, rising=True):
+    """Delay in ns from the reference's edge through level to the delayed signal's edge in the same
+    direction, both taken as the first such edge inside start..stop.
+
+    A missing edge, or a delayed edge before the reference's, fails.
+    """
+    time = _scale("time", time)
+    reference = _series("reference", reference, 2)
+    delayed = _series("delayed", delayed, 2)
+    _same_length("reference", reference, time)
+    _same_length("delayed", delayed, time)
+    level = _scalar("level", level)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("edge window lies outside the simulated time")
+    sign = 1.0 if rising else -1.0
+    edges = []
+    for name, wave in (("reference", reference), ("delayed", delayed)):
+        grid, values = _window(time, wave, start, stop)
+        try:
+            edges.append(crossing(grid, sign * values, sign * level))
+        except MeasureError:
+            raise MeasureError(f"{name} has no {'rising' if rising else 'falling'} edge "
+                               f"between {start:g} and {stop:g} s") from None
+    if edges[1] < edges[0]:
+        raise MeasureError(f"delayed edge at {edges[1]:g} s comes before the reference's at {edges[0]:g} s")
+    return (edges[1] - edges[0]) * 1e9
+
+
 # power, kick and noise
 
 def average_power(time, current, vdd, t_start, t_stop, period):
