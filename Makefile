@@ -7,8 +7,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test tools unit rules signoff ramp layout layout-plot crossings decision-extra flow cosim logic \
-	thresholds plots clean FORCE
+.PHONY: all test tools unit rules signoff ramp layout layout-plot crossings decision-extra settling flow \
+	cosim logic thresholds plots clean FORCE
 
 all: build/ramp_codes.png
 
@@ -139,6 +139,18 @@ build/extra/%.txt: build/gds/tiq_array.gds tools
 	  signoff sim signoff/tiq_adc.toml $$bench --corner $$corner --samples 0 --out build/extra/$* \
 	    > build/extra/$*.log 2>&1; status=$$?; \
 	  grep "^$$bench $$corner:" build/extra/$*.log > $@.part || echo "$$bench $$corner: no result" > $@.part; \
+	  mv $@.part $@; exit $$status
+
+# track settling and the largest source resistance at both rates at the five corners, outside CI
+# (make -j2 settling runs two corners at once)
+settling: $(CORNERS:%=build/settling/%.txt)
+	@cat $^
+
+build/settling/%.txt: build/gds/tiq_array.gds tools
+	@mkdir -p build/settling
+	@signoff sim signoff/tiq_adc.toml settling --corner $* --samples 0 --out build/settling/$* \
+	    > build/settling/$*.log 2>&1; status=$$?; \
+	  grep "^settling $*:" build/settling/$*.log > $@.part || echo "settling $*: no result" > $@.part; \
 	  mv $@.part $@; exit $$status
 
 clean:

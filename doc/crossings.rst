@@ -69,7 +69,10 @@ CI.
 
 The figures below come from one run of ``make -k -j2 crossings``, with ``TIQ_JOBS`` at its default
 (the machine's 8 cores), on the commit "Share one late write enable among the latches, and hold the
-step to 1 ns over the strobe's first 30 ns", with the array extracted. The bank gives the span, the
+step to 1 ns over the strobe's first 30 ns", with the array extracted. That commit came before the
+wide sample switch for 1 MS/s and the wire estimates of the undrawn blocks, and the bank, noise and
+decision benches were not run again at the crossings since. The idle rows run in CI at every
+crossing on the current circuits. The bank gives the span, the
 largest \|DNL\| and the missing codes, the noise bench the worst channel's transition noise, the
 idle bench the largest supply current with the strobe low and the latches off their rails, and the
 decision bench the decision time, the wrong codes, the held error and the latch moves. The extra
@@ -210,3 +213,139 @@ through with two extra runs. All 14 extra runs of the decision bench at the cros
 and -40 C. At fs 1.32 V -40 C six segments stopped at their first hold (5.001 us), just after the
 operating point, on the node stb, and ran through with gear. The other eight stops came at a
 strobe's rise, 50 ns after a hold, on smp, clk, vin or xdut.smp_t.
+
+Same-side decision cases
+------------------------
+
+Every case of the decision bench follows a conversion on the other side of its threshold, so its
+latch always changes state. ``decision_same`` converts channels 1 to 3, 8 and 13 to 15 at 0.25 LSB
+above and below their thresholds, each after a conversion 1.5 LSB further on the same side, so the
+tested latch keeps its state, and prints en_w's delay after en at the strobe's rise and at its fall
+over every strobe of the run. It ran at the five corners by ``make -j2 decision-extra`` and at the
+eight crossings by ``signoff sim signoff/tiq_crossings.toml decision_same``, two at a time, on the
+commit "Judge the decision's registered code, add same-side and 1 MS/s decision cases and en_w's
+delays, idle with fast high, and cut the decision's warm-ups and its waits' step", with the array
+extracted and the wire estimates in place.
+
+.. list-table:: Same-side decision cases
+   :header-rows: 1
+
+   * - Corner
+     - Decision time (ns)
+     - Wrong codes at the fall, registered
+     - Held error (LSB)
+     - Latch moves
+     - en_w after en, rise (ns)
+     - en_w after en, fall (ns)
+     - Extra runs
+   * - tt_1p20V_27C
+     - 16.7
+     - 0, 0
+     - 0.073
+     - 0
+     - 15.4 to 15.4
+     - 1.81 to 1.83
+     - 0
+   * - ss_1p08V_m40C
+     - 16.7
+     - 0, 0
+     - 0.076
+     - 0
+     - 14.6 to 14.7
+     - 3.14 to 3.16
+     - 0
+   * - ff_1p32V_85C
+     - 20.1
+     - 0, 0
+     - 0.075
+     - 0
+     - 19.1 to 19.1
+     - 1.12 to 1.13
+     - 0
+   * - sf_1p32V_85C
+     - 21.0
+     - 0, 0
+     - 0.066
+     - 0
+     - 19.9 to 19.9
+     - 1.29 to 1.29
+     - 0
+   * - fs_1p08V_85C
+     - 22.2
+     - 0, 0
+     - 0.064
+     - 0
+     - 20.4 to 20.5
+     - 2.10 to 2.12
+     - 0
+   * - ss_1p32V_m40C
+     - 13.3
+     - 0, 0
+     - 0.073
+     - 0
+     - 12.0 to 12.1
+     - 1.91 to 1.93
+     - 1
+   * - ff_1p08V_85C
+     - 21.4
+     - 0, 0
+     - 0.073
+     - 0
+     - 20.0 to 20.0
+     - 1.51 to 1.53
+     - 0
+   * - sf_1p08V_m40C
+     - 14.3
+     - 0, 0
+     - 0.084
+     - 0
+     - 12.7 to 12.7
+     - 2.31 to 2.33
+     - 0
+   * - fs_1p32V_m40C
+     - 12.1
+     - 0, 0
+     - 0.078
+     - 0
+     - 11.1 to 11.1
+     - 1.65 to 1.66
+     - 0
+   * - tt_1p08V_m40C
+     - 13.9
+     - 0, 0
+     - 0.082
+     - 0
+     - 12.3 to 12.3
+     - 2.51 to 2.55
+     - 0
+   * - tt_1p32V_m40C
+     - 12.4
+     - 0, 0
+     - 0.079
+     - 0
+     - 11.4 to 11.4
+     - 1.59 to 1.60
+     - 1
+   * - ff_1p32V_m40C_wcs
+     - 11.9
+     - 0, 0
+     - 0.072
+     - 0
+     - 11.1 to 11.1
+     - 1.27 to 1.28
+     - 0
+   * - ss_1p08V_85C_bcs
+     - 24.2
+     - 0, 0
+     - 0.071
+     - 0
+     - 22.1 to 22.1
+     - 2.45 to 2.46
+     - 0
+
+No case gave a wrong code at the strobe's fall or at the capture edge, and no latch moved. The
+write enable rises 11.1 to 22.1 ns after en and falls 1.1 to 3.2 ns after it. It is slowest hot, at
+ss 1.08 V 85 C with fast resistors and capacitors, where the decision time is longest too (24.2 ns).
+The two extra runs came at 1.32 V and -40 C, one at the first strobe after the operating point
+(5.050 us, on xbuf_clk.net1) and one at a later strobe's rise (15.050 us, on clk).
+

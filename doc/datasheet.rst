@@ -49,7 +49,8 @@ Pins
      - high to track, falls to hold (t0)
    * - stb
      - in
-     - strobe, high from t0 + 50 ns to t0 + 100 ns
+     - strobe, high from t0 + 50 ns to t0 + 100 ns. It must fall within the period in which it
+       rose (see Timing).
    * - fast
      - in
      - static rate select. High adds the wide sample switch for 1 MS/s. It must not change while smp
@@ -115,7 +116,11 @@ Operating conditions
 Timing
 ------
 
-A conversion takes one period of smp, 200 sequencer cycles at 100 kS/s and 20 at 1 MS/s.
+A conversion takes one period of smp, 200 sequencer cycles at 100 kS/s and 20 at 1 MS/s. smp, stb
+and fast drive gates of the converter's own vdd domain and must swing from vss to that vdd, as the
+sequencer's outputs do when it runs from the same supply. A driver from another supply needs a
+level shifter, since a high level short of vdd leaves pMOS devices of the clock buffer and the
+sample block partly on.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +150,17 @@ A conversion takes one period of smp, 200 sequencer cycles at 100 kS/s and 20 at
      - t0 + 150 ns
      - one clock
      - the sequencer registers the code, pulses valid and raises smp
+
+The converter has no limit of its own on the strobe's length. While stb is high every first inverter
+of the bank conducts its crowbar current, about 90 uA at tt (4.4 pC in each 50 ns strobe of the
+ramp at tt, with the latches and buffers). ``tiq_seq`` holds stb for exactly one clock and its reset
+forces stb low, but a sequencer clock that stops while stb is high holds the bank on for as long,
+which at tt is about ten times the converter's whole budget of 10 uW. The sequencer's clock must
+therefore not be gated or stopped while enable is high, and an MCU that stops it must first clear
+enable and wait for the current period to end (at most 10 us). No limiter is built into the
+converter. A delayed copy of the strobe that ended en after about 60 ns would fit the decision time
+at ss, but it would also end the strobe that the bank's DC sweep, the noise bench and the threshold
+model hold on to find the thresholds, so the limit is a requirement on the sequencer's clock.
 
 Design
 ------
@@ -182,7 +198,16 @@ Sequencer
    pass a two-stage synchroniser. The core must write low, high, count and fast together, all bits
    within one clock (50 ns) of each other, and the group is loaded at a period boundary only when
    two successive synchronised samples agree, so a bus caught in the middle of a change is left
-   for the next period. A clear is one rising edge of the synchronised level. The core must hold
+   for the next period. Two writes of the group must be at least one clock and 1 ns apart (51 ns at
+   20 MHz), from the last bit of one to the first bit of the next, so that a synchroniser edge
+   samples every write whole and no two successive samples hold the same mix of two writes. Closer
+   writes in opposite bit orders (low from 7 to 8 with bit 3 first, then back with bits 0 to 2
+   first) can be sampled twice as 1111 and load low = 15 for a period, a value never written. A
+   write takes effect at the first period boundary at least three clocks and 0.5 ns (150.5 ns)
+   after its last bit, or at the boundary before if its last bit arrives within 0.5 ns of that
+   point, and a write followed by the next one before the second-last edge can be skipped. These
+   times hold at the synchronisers' inputs, so any skew of the core's wires to the sequencer adds
+   to the spread and the spacing. A clear is one rising edge of the synchronised level. The core must hold
    clear high for at least two sequencer clocks (100 ns) and low as long between requests, and the
    request waits for the period's end. A result is outside the window when it is below low or above
    high, so low above high leaves no code inside. wake rises when the run of results outside
@@ -204,7 +229,7 @@ Threshold model
    current-factor spreads of its two input devices and the threshold spreads of its two gating
    devices, from the kit's mismatch parameters, each weighted by that device's share of the
    balance. The transition noise of each channel is its first inverter's
-   output noise from .noise at the model's threshold, integrated from 1 kHz to 10 MHz and divided
+   output noise from .noise at the model's threshold, integrated from 1 kHz to 50 MHz and divided
    by the stage's gain, and the hold capacitor adds kT/C. The model's SNDR is that of a coherent
    sine of 4096 samples and 67 cycles at 7.8 LSB amplitude, with each threshold drawn from its
    spread and noise added to each conversion, the worst of 20 draws.
@@ -229,6 +254,89 @@ The drawn array is DRC clean in the kit's KLayout deck and matches its schematic
 (``signoff/tiq_array.toml``). ``layout/rules.py`` measures two of the kit's rules on it as well:
 LU.b, where every part of an N+ area must lie within 20 um of a substrate tie, and the wide-metal
 spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR.
+
+Floor plan and wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The blocks other than the array are simulated from their schematics, with an estimate of the wire
+that the floor plan below gives each net between blocks and each long net inside them. An estimate
+is 0.2 fF per um of minimum-width wire on Metal1 to Metal4, plus about 0.3 fF for each via and
+branch. It covers only wire outside a drawn block, since the array's own vh bus and en and en_b
+rails are in its extraction. Each estimate is a capacitor to vss beside the instance that drives the
+net, in ``spice/tiq_adc.sp`` for the nets between blocks and in the block's own netlist for its
+inner nets, so it leaves with that block's netlist once the block is drawn.
+
+.. code-block:: text
+
+     ┌──────────────────────────────────────────────────────────┐
+     │  hold capacitor, five 51.6 um cap_cmim plates over the   │
+     │  array and the latch row (Metal5 plate on vss)           │
+     │ ┌────────┐ ┌──────────────────────────────────────────┐  │
+ vin─┤ │ switch │─┤ tiq_array, 17 columns at 8 um, 136 x 24 um │  │
+ smp─┤ ├────────┤ ├──────────────────────────────────────────┤  │
+ stb─┤ │ clock  │─┤ 15 latches at 8 um, en_w along the row     │  │
+     │ │ buffer │ ├──────────────────────────────────────────┤  │
+     │ └────────┘ │ encoder, 14 muxes and 4 output buffers   │  │
+     │            └──────────────────────────────────────────┘  │
+     └──────────┬──────────────┬──┬──┬──┬──────────────────────┘
+               fast           b0 b1 b2 b3      (vdd, vss on TopMetal2)
+
+.. list-table:: Wire estimates
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Estimate (fF)
+   * - en_w
+     - clock buffer along the latch row, 125 um and fifteen branches
+     - 25
+   * - vh
+     - hold capacitor to the switch and the array's bus
+     - 20
+   * - b0 to b3
+     - encoder to the pins at the bottom edge
+     - 10 each
+   * - q8, qb8
+     - selects of three muxes and the b3 buffer, 60 um
+     - 15 each
+   * - q4, qb4, q12, qb12
+     - two selects and a data input, 40 um
+     - 10 each
+   * - q2, q6, q10, q14 and complements
+     - one select and a data input, 15 um
+     - 3 each
+   * - odd q and qb
+     - one data input, 8 um
+     - 2 each
+   * - t1 to t15, tb1 to tb15
+     - channel straight down to its latch, 6 um
+     - 1.5 each
+   * - smp_t, smp_c
+     - clock buffer to the switch, 25 um
+     - 6 each
+   * - en, en_b
+     - clock buffer to the array's rails
+     - 3 each
+   * - vin, fast, smp, stb
+     - pins to the switch and the clock buffer
+     - 3, 4, 2, 2
+   * - m0_low, m0_high, m1_low, m1_high
+     - inside the encoder, 30 um
+     - 6 each
+   * - m0_1, m0_5, m0_9, m0_13
+     - inside the encoder, 15 um
+     - 3 each
+   * - m0, m1, m2
+     - inside the encoder, to the output buffers
+     - 2 each
+   * - wide_t, wide_c
+     - inside the sample block, gate lines of the wide switch
+     - 4 each
+
+The array, the latch row and the encoder with the switch and the clock buffer beside them take
+about 160 um by 50 um. The five plates of the hold capacitor alone take 13,300 um2, more than the
+aim of 10,000 um2 for the whole macro, so they set its size (about 160 um by 105 um with the plates
+in two rows) unless the capacitor shrinks.
 
 Results
 -------
@@ -425,8 +533,10 @@ the 280 codes of 20 seeds is expected near 0.4 LSB, as the bank gave.
 
 The transition noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in transient, so the noise bench takes each first inverter's output noise from .noise at its
-bias, integrated from 1 kHz to 10 MHz, divides it by the stage's gain and adds the hold capacitor's
-kT/C.
+bias, divides it by the stage's gain and adds the hold capacitor's kT/C. The output noise is
+integrated from 1 kHz to 50 MHz, the bandwidth of the decision itself. A channel integrates its
+input for the time it takes to decide, 11 ns at the fastest (22 ns at the slowest), and an
+integration over t has a noise bandwidth of 1/(2t), 45 MHz for 11 ns.
 
 1 MS/s
 ~~~~~~
@@ -469,7 +579,38 @@ sequencer", which are those of the CI run, gave no code error and no sequence fa
 to a level near 0.55 V were still 0.20 LSB off after 0.8 us of tracking at ss 1.08 V -40 C. With
 the wide switch beside it, every step settled to 0.003 LSB at every corner, in decks of the sample
 block with the clock buffer, the 1 kohm source, 1 pF of pin capacitance and 1.5 pF for the array,
-run outside CI. The decision cases of the decision bench are not run at 1 MS/s.
+run outside CI. SETTLING_PARAGRAPH
+
+The decision cases at 1 MS/s (``decision_fast``, by ``make decision-extra`` outside CI, on the
+commit "Judge the decision's registered code, add same-side and 1 MS/s decision cases and en_w's
+delays, idle with fast high, and cut the decision's warm-ups and its waits' step", with the array
+extracted and the wire estimates in place) gave no wrong code at the strobe's fall and no wrong
+registered code.
+
+.. list-table:: Decision cases at 1 MS/s
+   :header-rows: 1
+
+   * - Figure
+     - ss 1.08 V -40 C
+     - ff 1.32 V 85 C
+   * - decision time, 0.25 LSB overdrive (ns)
+     - 24.7
+     - 20.1
+   * - wrong codes at the strobe's fall, wrong registered codes
+     - 0, 0
+     - 0, 0
+   * - held error (LSB)
+     - 0.077
+     - 0.073
+   * - kick on vh (mV)
+     - 1.20
+     - 2.68
+   * - latch moves
+     - 0
+     - 0
+   * - CPU time of ngspice (min), extra runs
+     - 11.6, 0
+     - 9.5, 0
 
 Threshold model
 ~~~~~~~~~~~~~~~
@@ -499,13 +640,19 @@ setup slack is that of the 10 ns bound on the wires of rst_n and the core's inpu
 synchronisers. The synchronised reset is timed as recovery and removal at every register (48.0 ns
 and 0.57 ns of slack at the slow corner).
 
-``make cosim``, on the commit "Keep the flow clear of a parent make's flags, give each layout build
-its own temporary folder, and place the co-simulation's holds after the reset synchroniser", ran the
-whole converter at tt, every block from its schematic, with the sequencer's RTL in Icarus as its
-clock and strobe source through ngspice's d_cosim, on a staircase from 1.5 LSB below 0.40 V to 1.5
-LSB above 0.76 V. The 32 judged conversions read 0 0 0 1 1 2 2 3 3 4 5 5 6 6 7 7 8 8 9 9 10 11 11
-12 12 13 13 14 14 15 15 15, with no code error and no sequence fault against the bank's DC thresholds, at 0.486 uW, in 229 s of CPU
-time. It is not part of CI.
+The co-simulation bench (``cosim``) runs the whole converter at each corner with the sequencer's
+RTL in Icarus as its clock and strobe source through ngspice's d_cosim. The core's pins set a window
+of 4 to 11 and a count of 2 before enable. After one warm-up conversion that is not judged, the
+100 kS/s conversions move inside the window, leave it once below and return, then leave it above,
+so wake rises on the second result outside. A clear is raised while the input stays outside, so wake
+falls at that period's capture and rises on the next result outside. fast is written in the middle
+of the last 100 kS/s period, so the periods change from 200 to 20 clocks at its capture edge, and
+four conversions at 1 MS/s follow with a second clear. Every input lies in the middle of its code's
+bin, from the corner's own DC thresholds. code_errors counts judged results that differ from the
+code of those thresholds or from the converter's code at the capture edge, wake_errors counts
+results after which wake is at the wrong level and wake edges away from a capture, and
+sequence_errors counts missing, extra or misplaced edges of smp, stb, valid and fast (20 ns of
+tolerance). COSIM_RESULTS
 
 .. image:: ramp_codes.png
    :alt: code sequence of the 128-conversion ramp at typical
@@ -563,8 +710,11 @@ benches are plain ngspice decks in ``benches/`` and Python command benches in ``
 write their own decks around the corner's header and the blocks' netlists. Every converter bench
 drives vin through 1 kohm into 1 pF of pin capacitance, drives smp and stb from sources with 1 ns
 edges through kit buffers (sg13g2_buf_1), loads b0 to b3 with kit flip-flops (sg13g2_dfrbpq_1) and
-runs the kit cells from their own supply. fast is tied low, except in ``ramp_fast``, where it is
-tied high.
+runs the kit cells from their own supply. fast is tied low, except in ``ramp_fast`` and
+``decision_fast``, where it is tied high, in the last window of ``idle``, where it rises through a kit
+buffer, and in ``cosim``, where the sequencer drives it. The co-simulation drives smp, stb and fast
+from the sequencer's outputs through kit buffers and loads b0 to b3 with kit buffers as the
+sequencer's inputs.
 
 .. list-table::
    :header-rows: 1
@@ -585,15 +735,28 @@ tied high.
      - as ramp, and held_error_lsb
    * - decision
      - whole converter, each threshold at 0.25 LSB on either side, each case after a conversion at
-       the other end of the range, and channels 1, 8 and 15 again after 1 ms with the strobe low
-     - t_valid_ns, wrong_codes, kick_mv, held_error_lsb, latch_moves
+       the other end of the range, and channels 1, 8 and 15 again after 1 ms with the strobe low.
+       The first far conversion of each run is its warm-up.
+     - t_valid_ns, wrong_codes, registered_errors, kick_mv, held_error_lsb, latch_moves, and
+       en_w's delay after en at the strobe's rise and fall
+   * - decision_same
+     - as decision, each case after a conversion 1.5 LSB further on its own side, channels 1 to 3,
+       8 and 13 to 15, outside CI
+     - as decision
+   * - decision_fast
+     - as decision at 1 MS/s with fast high, without the cases after 1 ms, outside CI
+     - as decision
+   * - cosim
+     - whole converter with the sequencer's RTL in Icarus through d_cosim, a window that the input
+       leaves, a clear and a change to 1 MS/s
+     - code_errors, wake_errors, sequence_errors
    * - idle
      - whole converter, two conversions, then 30 us tracking and 30 us holding with the strobe low,
-       at 10%, 50% and 90% of vdd
+       at 10%, 50% and 90% of vdd with fast low, and at 50% with fast high
      - i_idle_ua, unsettled_latches
    * - noise
      - bank at each channel's bias, where the first inverter's output equals the second inverter's
-       trip level, .noise from 1 kHz to 10 MHz divided by the stage's gain, plus kT/C of the hold
+       trip level, .noise from 1 kHz to 50 MHz divided by the stage's gain, plus kT/C of the hold
        capacitor
      - noise_lsb
    * - model
@@ -658,17 +821,18 @@ Open items
 The items below are open or were not run. ``signoff/pending`` lists the first, and ``make test``
 prints it.
 
-- The whole of CI took 31.5 minutes on 8 cores, over its aim of 30 minutes. The model, the
-  sequencer's flow and the 1 MS/s ramp added about 25 CPU-minutes to the 28.8 minutes of the run
-  before them. Running two ngspice at a time in each command bench, in place of one on every core,
-  took it from 32.7 to 31.5 minutes. The run is bound by the CPU time of ngspice with every core
-  busy, and the command benches alone took 183 CPU-minutes of it.
-- The decision cases are not run at 1 MS/s, and the 1 MS/s ramp is run in CI at typical only.
-- The decision figures at the crossings of the specification's ranges (the Crossings document)
-  were taken before the wide sample switch was added. The idle rows at the crossings run in CI with it.
-- The co-simulation with the sequencer runs at typical only, outside CI.
+- CI_TIME_ITEM
+- The decision cases at 1 MS/s and the same-side decision cases run outside CI, by ``make
+  decision-extra`` and ``make crossings``, and the 1 MS/s ramp runs in CI at typical only.
+- At the crossings of the specification's ranges, only the idle rows (in CI) and the same-side
+  decision cases were run on the circuits with wire estimates. The bank, noise and decision figures
+  of the Crossings document are from an earlier commit, before the wide sample switch and the wire
+  estimates.
 - Among the analog blocks only the array is drawn. The clock buffer, the sample switch and hold
-  capacitor, the latches and the encoder are simulated from their schematics, and no top-level
-  layout joins them with the array and the sequencer's routed block.
+  capacitor, the latches and the encoder are simulated from their schematics with the wire
+  estimates of the floor plan, and no layout joins them.
+- The five plates of the hold capacitor alone are larger than the aim of 10,000 um2 for the macro.
 - The transition noise is an estimate from .noise.
+- The threshold model's sigma is not compared with the spread of the 20 seeds, and the model
+  re-simulates each channel's own devices, so it can't predict a size that was not simulated.
 - Trim of the end thresholds against supply is not built.

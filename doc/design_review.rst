@@ -6,7 +6,9 @@ cases through it, some by hand from the kit's model files and some in ngspice on
 their own. A second review of the plan, by reading alone, added the cases R1 to R3. The table keeps each
 fault that was shown, its fix, and the test or run of this project that covers it. A third review,
 rows 18 to 25, came after the first cut: 18 to 21 from runs of the first cut at its corners and at
-crossings of the specification's ranges, 22 to 25 from reading the plan.
+crossings of the specification's ranges, 22 to 25 from reading the plan. Rows 26 to 33 came after
+sign-off, from runs of the signed-off converter with the project's own benches and schedule and from
+reading its netlists, benches, model, logic and documents.
 
 .. list-table::
    :header-rows: 1
@@ -62,8 +64,8 @@ crossings of the specification's ranges, 22 to 25 from reading the plan.
      - The threshold (tk at vdd/2) differs from the first inverter's switching voltage by up to
        0.4 LSB, and diode-connected characterisation misses DIBL and the narrow-width shift.
      - serious
-     - The model characterises each device at its own size with its drain free and its gating device
-       in series, and includes the second inverter.
+     - The model characterises each device at its own size with its gating device in series and its
+       drain held at the trip level of the second inverter and the booster.
      - ``model`` at all five corners (row ``model_agreement``), which prints each channel's difference
        from the bank's DC sweep. ``tests/test_model.py`` (the solution of two square-law stacks, a
        swapped pair of stacks that must fail). The planted fault ``tests/faults/wrong_length.patch``.
@@ -104,15 +106,15 @@ crossings of the specification's ranges, 22 to 25 from reading the plan.
      - minor (stretch)
      - Charge budgeted at about 9 pC. The 8/16 um switch serves 100 kS/s, and a 12/24 um switch
        beside it, enabled by the fast pin, serves 1 MS/s.
-     - ``ramp`` and ``ramp_fast`` print ``charge_pc``. Steps from either end of the range to every
-       level in it settled to 0.003 LSB in 0.8 us at every corner with the wide switch, against 0.20
-       LSB for the 8/16 um switch alone at ss, in decks of the sample block run outside CI.
+     - ``ramp`` and ``ramp_fast`` print ``charge_pc``. ``settling`` (``make settling``, outside CI)
+       steps from either end of the range to levels across it: SETTLING_REVIEW
    * - 12
      - A ramp with a 1 ns step limit runs for over an hour a corner.
      - serious for CI
-     - Every transient sets its maximum step explicitly (1 us in the converter's benches) and lets
-       the sources' breakpoints set the rest. The ramp and the decision cases run in segments, four
-       at a time.
+     - Every transient sets its maximum step explicitly (1 us in the converter's benches, 10 us in a
+       run with a 1 ms wait) and lets the sources' breakpoints set the rest. The ramp runs in
+       segments of 12 judged conversions and the decision cases in runs of 3, two runs at a time
+       under sign-off.
      - ``tests/test_benches.py`` (the step of the converter's transient). CPU times in the README.
    * - 13
      - The DC operating point leaves the latches at mid-supply, which drew 945 pC in the first period
@@ -120,7 +122,8 @@ crossings of the specification's ranges, 22 to 25 from reading the plan.
      - serious
      - Every transient bench runs warm-up conversions that are not judged and averages power over the
        judged ones.
-     - ``ramp`` (three warm-up conversions, rows ``power`` and ``ramp``).
+     - ``ramp`` (one warm-up conversion in each segment, rows ``power`` and ``ramp``). In the
+       decision bench the first far conversion of each run is its warm-up.
    * - 14
      - A second inverter that copies the first did not switch within the strobe at ss.
      - serious
@@ -223,7 +226,75 @@ crossings of the specification's ranges, 22 to 25 from reading the plan.
    * - 25
      - At 1e-4 one corner costs about 38 CPU-minutes, and one ramp run at ff 24 minutes on one thread.
      - serious for CI
-     - Every long transient runs in segments of at most 8 judged conversions, each after one
-       warm-up conversion, side by side.
+     - Every long transient runs in segments of at most 12 judged conversions (16 at 1 MS/s), each
+       after one warm-up conversion, side by side.
      - ``tests/test_benches.py`` (segments keep their order). CI's time and each bench's CPU time in
        the README.
+   * - 26
+     - en is two stages from stb and en_b three, so at the strobe's fall a channel could be left with
+       its pull-up alone while its latch is still open.
+     - checked, not a fault
+     - None needed. In the review's runs, the upper channels from below and the lower channels from
+       above at the five corners and four crossings moved no latch and gave no wrong registered code.
+     - ``decision`` judges the code registered at the capture edge as well as the code at the
+       strobe's fall (row ``decision_registered_codes``, every corner).
+   * - 27
+     - Every decision case follows a conversion on the other side of its threshold, so a case whose
+       latch keeps its state is never judged at 0.25 LSB.
+     - coverage
+     - Decision cases 0.25 LSB from channels 1 to 3, 8 and 13 to 15 after a conversion 1.5 LSB
+       further on the same side, with en_w's delay after en at the rise and the fall printed.
+     - ``decision_same`` in ``make decision-extra`` (five corners) and ``make crossings``, outside CI.
+       Results in the Crossings document.
+   * - 28
+     - The blocks other than the array carried no wire load, though their sizes were set for wire
+       that no netlist held.
+     - serious (specification)
+     - A floor plan in the datasheet, and an estimate from it on every net between blocks and every
+       long net inside the undrawn blocks, beside the instance that drives it.
+     - Every converter bench at every corner, in particular ``decision`` at ss (row
+       ``decision_time``) and ``ramp`` at tt (row ``power``).
+   * - 29
+     - The sequencer drove the transistors only at typical, outside CI, with a window of 0 to 15 and
+       count 0, so wake never rose, and fast low.
+     - serious (specification)
+     - The co-simulation is a command bench of the converter's configuration at the five corners,
+       with a window that the input leaves, a wake after its count, a clear and a change to 1 MS/s at
+       a period boundary.
+     - ``cosim`` (rows ``cosim_code_errors``, ``cosim_wake_errors`` and ``cosim_sequence_errors``,
+       every corner). ``tests/test_cosim.py`` (a wake one result early or late, a strobe a clock
+       late, a dropped valid pulse, a change of rate a period late).
+   * - 30
+     - The model's agreement holds by construction, and its sigma is never compared with the seeds.
+     - moderate
+     - Left for the model built on the Vm equation.
+     - Not covered yet.
+   * - 31
+     - Two window writes about 50 ns apart in opposite bit orders can be sampled twice as the same
+       mix and load a value never written (low = 15, a false wake). The testbench's reference copied
+       the RTL's synchroniser rule, so it agreed with the RTL whatever that rule said.
+     - moderate
+     - The datasheet states the least spacing between two writes (one clock and 1 ns, 51 ns) and the
+       latency from a write to the boundary where it acts. The RTL is unchanged. The testbench checks
+       writes as transactions: the group in force must have been written, must act from the boundary
+       that its latency allows, and wake must follow the written window and count.
+     - ``logic``: close writes at 51 ns load no value that was not written, and at 50 ns and 30 ns
+       the hazard must be shown (row ``logic_bench``).
+   * - 32
+     - The thresholds follow the supply, and no figure says how much.
+     - serious for the product
+     - Left for the trim of the end thresholds.
+     - Not covered yet.
+   * - 33
+     - Smaller items: the latch's unused en_b port and stale comment, stale figures in comments and
+       in this table, noise integrated to 10 MHz, idle never run with fast high, no largest source
+       impedance, settling figures from decks that were not committed, no word on a clock that
+       stops during a strobe, decision cases never run at 1 MS/s.
+     - minor
+     - en_b removed from the latch. Comments and rows 6, 12, 13 and 25 made to agree with the code.
+       Noise integrated to 50 MHz, the decision's own bandwidth. idle has a window with fast high.
+       The settling bench gives the largest source resistance at both rates. The datasheet states the
+       swing of smp, stb and fast and the requirement on a stopped clock.
+     - ``noise`` and ``idle`` at every corner (rows ``noise`` and ``idle_every_corner``).
+       ``settling`` in ``make settling`` and ``decision_fast`` in ``make decision-extra``, outside
+       CI, with results in the datasheet.

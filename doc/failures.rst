@@ -70,10 +70,10 @@ DC sweep of the whole converter at ss
    their corner's header and cells.
 
 Sample switch for 1 MS/s
-   The 4/8 um switch of the plan is 8.3 kohm at ss and 0.6 V, but 18.6 kohm at 0.55 V, where both
-   devices sit near their thresholds at ss and -40 C. A step ending at 0.55 V was still 3.3 mV off
-   after 0.8 us. The switch is 8/16 um, which leaves 0.2 mV and raises the pedestal from about 0.03
-   to 0.1 mV.
+   The 4/8 um switch of the plan was sized on its resistance at mid-range, but both of its devices
+   sit near their thresholds at ss and -40 C near 0.55 V, where it is several times higher, and a
+   step ending there did not settle in the 0.85 us of tracking at 1 MS/s. The pair became 8/16 um,
+   and a wide switch beside it serves 1 MS/s (see the next notes).
 
 Clock buffer leakage
    The first clock buffer had 6/12 um output stages and leaked 98 nA at ff 1.32 V 85 C with the
@@ -229,10 +229,11 @@ Time reversal in the co-simulation
 Settling judged on the full-span step alone
    The first wide switch for 1 MS/s, 4/8 um, was sized on the step from T1 to T15. That step ends
    at 0.61 V at ss 1.08 V -40 C, past the point near 0.55 V where both devices of the switch are
-   weakest, and the 8/16 um switch alone already settled it to 0.017 LSB in 0.8 us. A step from T1
-   to 0.564 V, on the other hand, was 0.20 LSB off, and one from T15 to 0.534 V 0.13 LSB. With the
-   4/8 um switch beside it, 0.046 LSB was left. Settling is now judged on steps from either end of
-   the range to every level in it, at every corner, and the wide switch is 12/24 um (0.003 LSB).
+   weakest. Steps from either end of the range that end near 0.55 V settle worst. Settling is now
+   judged on steps from 10% and 90% of vdd to levels from 0.45 V to 0.75 V at every corner (``make
+   settling``), and the wide switch is 12/24 um. At ss 1.08 V -40 C the 8/16 um pair alone leaves
+   0.17 LSB after 0.85 us of tracking, and the pair with the wide switch 0.0023 LSB. The figures
+   of the 4/8 um switch came from decks that were not kept and are not repeated here.
 
 Leakage of the wide switch's enables
    With fast low, the pMOS stack of the enable that drives the wide nMOS and the nMOS stack of the
