@@ -148,7 +148,7 @@ settling: $(CORNERS:%=build/settling/%.txt)
 
 build/settling/%.txt: build/gds/tiq_array.gds tools
 	@mkdir -p build/settling
-	@signoff sim signoff/tiq_adc.toml settling --corner $* --samples 0 --out build/settling/$* \
+	@TIQ_JOBS=1 signoff sim signoff/tiq_adc.toml settling --corner $* --samples 0 --out build/settling/$* \
 	    > build/settling/$*.log 2>&1; status=$$?; \
 	  grep "^settling $*:" build/settling/$*.log > $@.part || echo "settling $*: no result" > $@.part; \
 	  mv $@.part $@; exit $$status

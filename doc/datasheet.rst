@@ -111,7 +111,9 @@ Operating conditions
    * - conversion rate
      - 100 kS/s (fast low) or 1 MS/s (fast high), from a 20 MHz sequencer clock
    * - source driving vin
-     - 1 kohm, as every bench drives it, with 1 pF of pad and wire capacitance on the pin
+     - at most 6.5 kohm at 100 kS/s and 2.3 kohm at 1 MS/s for the whole held-error budget (33 kohm
+       and 3.9 kohm for 0.1 LSB of settling alone), with 1 pF of pad and wire capacitance on the
+       pin. Every other bench drives vin through 1 kohm.
 
 Timing
 ------
@@ -575,11 +577,46 @@ With fast high the converter ran 128 conversions at 1 MS/s at tt with the array 
 The same bench, run outside CI with ``signoff sim`` on the circuits of the commit "Add the 1 MS/s
 mode: a fast pin with a wide sample switch, the ramp at 1 MS/s, and the co-simulation with the
 sequencer", which are those of the CI run, gave no code error and no sequence fault at ss 1.08 V -40 C (2.27 uW, held error 0.076 LSB) and at ff 1.32 V 85 C
-(10.4 uW, held error 0.072 LSB). With the 8/16 um switch alone, steps from either end of the range
-to a level near 0.55 V were still 0.20 LSB off after 0.8 us of tracking at ss 1.08 V -40 C. With
-the wide switch beside it, every step settled to 0.003 LSB at every corner, in decks of the sample
-block with the clock buffer, the 1 kohm source, 1 pF of pin capacitance and 1.5 pF for the array,
-run outside CI. SETTLING_PARAGRAPH
+(10.4 uW, held error 0.072 LSB). 
+
+The settling bench (``settling``, by ``make settling`` outside CI, on the commit "Put wire estimates
+from the floor plan on the nets between blocks and the long nets inside the undrawn ones, drop the
+latch's unused en_b, keep the reason beside each device short, integrate noise to 50 MHz and sweep
+the bank over 10% to 90% of vdd", with the array extracted) drives vin through 1 to 200 kohm with
+1 pF on the pin into the clock buffer, the sample block and the array with the strobe low. Each
+step runs from 0.1 vdd or 0.9 vdd to levels from 0.45 V to 0.75 V and to the other end of the
+range within one track phase, and is judged as vh against the source's level at the hold. Through
+1 kohm the worst step leaves 0.0034 LSB at either rate (ff 1.32 V 85 C), and 0.17 LSB at 1 MS/s
+with the 8/16 um pair alone (ss 1.08 V -40 C, to 0.575 V), which is why the wide switch is there.
+
+.. list-table:: Largest source resistance for 0.1 LSB of settling (kohm)
+   :header-rows: 1
+
+   * - Rate
+     - tt 1.2 V 27 C
+     - ss 1.08 V -40 C
+     - ff 1.32 V 85 C
+     - sf 1.32 V 85 C
+     - fs 1.08 V 85 C
+   * - 100 kS/s
+     - 71.5
+     - 64.2
+     - 33.5
+     - 70.9
+     - 68.6
+   * - 1 MS/s
+     - 6.48
+     - 3.95
+     - 7.22
+     - 6.61
+     - 6.52
+
+Each figure is interpolated on a log scale between the sweep's points. At 100 kS/s ff 1.32 V 85 C
+binds, and not by settling: the array's gates draw about 0.11 uA at 1.19 V, and that current drops
+across the source. Settling alone would allow 64 kohm (ss). At 1 MS/s ss 1.08 V -40 C binds by
+settling. The held error's budget of 0.1 LSB also carries the kick (about 0.077 LSB), so with the
+whole budget a source is limited to about 6.5 kohm at 100 kS/s and 2.3 kohm at 1 MS/s. Each corner
+took 19 to 24 CPU-minutes of ngspice.
 
 The decision cases at 1 MS/s (``decision_fast``, by ``make decision-extra`` outside CI, on the
 commit "Judge the decision's registered code, add same-side and 1 MS/s decision cases and en_w's

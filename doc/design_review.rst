@@ -107,7 +107,9 @@ reading its netlists, benches, model, logic and documents.
      - Charge budgeted at about 9 pC. The 8/16 um switch serves 100 kS/s, and a 12/24 um switch
        beside it, enabled by the fast pin, serves 1 MS/s.
      - ``ramp`` and ``ramp_fast`` print ``charge_pc``. ``settling`` (``make settling``, outside CI)
-       steps from either end of the range to levels across it: SETTLING_REVIEW
+       steps from either end of the range to levels across it. Through 1 kohm the pair
+       with the wide switch leaves at most 0.0034 LSB at 1 MS/s, against 0.17 LSB for the 8/16 um
+       pair alone at ss 1.08 V -40 C.
    * - 12
      - A ramp with a 1 ns step limit runs for over an hour a corner.
      - serious for CI
