@@ -46,7 +46,7 @@ xlatch13 t13 tb13 en_w q13 qb13 vdd 0 tiq_latch
 xlatch14 t14 tb14 en_w q14 qb14 vdd 0 tiq_latch
 xlatch15 t15 tb15 en_w q15 qb15 vdd 0 tiq_latch
 
-.dc vin {0.1*vdd} {0.9*vdd} 0.5m
+.dc vin 0 {0.9*vdd} 0.5m
 
 .control
 save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)

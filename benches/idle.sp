@@ -15,8 +15,8 @@ TIQ converter, supply current with the strobe low
 vdd vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* three input levels with fast low and one with fast high, 80 us each: two conversions, 30 us
-* tracking, 30 us holding
+* three input levels with fast low and one with fast high, 80 us each: conversions, 30 us tracking,
+* 30 us holding. The first level takes two conversions after the operating point, the others one.
 vin vsrc 0 PWL(0 {0.1*vdd} 79.99u {0.1*vdd} 80u {0.5*vdd} 159.99u {0.5*vdd} 160u {0.9*vdd} 239.99u {0.9*vdd}
 + 240u {0.5*vdd} 320u {0.5*vdd})
 rsrc vsrc vin 1k
@@ -25,20 +25,23 @@ cpin vin 0 1p
 vsmp smp_in 0 PWL(0 {vdd}
 + 5u {vdd} 5.001u 0 5.15u 0 5.151u {vdd} 15u {vdd} 15.001u 0 15.15u 0 15.151u {vdd} 50u {vdd} 50.001u 0
 + 80u 0 80.001u {vdd}
-+ 85u {vdd} 85.001u 0 85.15u 0 85.151u {vdd} 95u {vdd} 95.001u 0 95.15u 0 95.151u {vdd} 130u {vdd} 130.001u 0
++ 85u {vdd} 85.001u 0 85.15u 0 85.151u {vdd} 130u {vdd} 130.001u 0
 + 160u 0 160.001u {vdd}
-+ 165u {vdd} 165.001u 0 165.15u 0 165.151u {vdd} 175u {vdd} 175.001u 0 175.15u 0 175.151u {vdd} 210u {vdd} 210.001u 0
++ 165u {vdd} 165.001u 0 165.15u 0 165.151u {vdd} 210u {vdd} 210.001u 0
 + 240u 0 240.001u {vdd}
-+ 245u {vdd} 245.001u 0 245.15u 0 245.151u {vdd} 255u {vdd} 255.001u 0 255.15u 0 255.151u {vdd} 290u {vdd} 290.001u 0
++ 245u {vdd} 245.001u 0 245.15u 0 245.151u {vdd} 290u {vdd} 290.001u 0
 + 320u 0)
 vstb stb_in 0 PWL(0 0
 + 5.05u 0 5.051u {vdd} 5.1u {vdd} 5.101u 0 15.05u 0 15.051u {vdd} 15.1u {vdd} 15.101u 0
-+ 85.05u 0 85.051u {vdd} 85.1u {vdd} 85.101u 0 95.05u 0 95.051u {vdd} 95.1u {vdd} 95.101u 0
-+ 165.05u 0 165.051u {vdd} 165.1u {vdd} 165.101u 0 175.05u 0 175.051u {vdd} 175.1u {vdd} 175.101u 0
-+ 245.05u 0 245.051u {vdd} 245.1u {vdd} 245.101u 0 255.05u 0 255.051u {vdd} 255.1u {vdd} 255.101u 0
++ 85.05u 0 85.051u {vdd} 85.1u {vdd} 85.101u 0
++ 165.05u 0 165.051u {vdd} 165.1u {vdd} 165.101u 0
++ 245.05u 0 245.051u {vdd} 245.1u {vdd} 245.101u 0
 + 320u 0)
 vfast fast_in 0 PWL(0 0 240u 0 240.001u {vdd})
-vclk clk_in 0 PULSE(0 {vdd} 5.15u 1n 1n 5u 10u)
+* the flip-flops capture after each conversion and hold through the windows
+vclk clk_in 0 PWL(0 0 5.15u 0 5.151u {vdd} 10.15u {vdd} 10.151u 0 15.15u 0 15.151u {vdd} 20.15u {vdd} 20.151u 0
++ 85.15u 0 85.151u {vdd} 90.15u {vdd} 90.151u 0 165.15u 0 165.151u {vdd} 170.15u {vdd} 170.151u 0
++ 245.15u 0 245.151u {vdd} 250.15u {vdd} 250.151u 0 320u 0)
 xbuf_smp smp smp_in vdd_bench 0 sg13g2_buf_1
 xbuf_stb stb stb_in vdd_bench 0 sg13g2_buf_1
 xbuf_clk clk clk_in vdd_bench 0 sg13g2_buf_1
@@ -61,7 +64,7 @@ save vdd#branch v(vdd) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(
 run
 
 * a failed operating point leaves the latches at mid-supply, so each must sit on a rail
-* after the two conversions of every level
+* after the conversions of every level
 let unsettled_latches = 0
 foreach when 49u 129u 209u 289u
   meas tran supply find v(vdd) at=$when

@@ -34,7 +34,7 @@ STROBE_STEP = 1e-9
 STROBE_STEPPED = 30e-9
 # judged conversions of one ngspice run. Most stops now come at the first hold or strobe after the
 # operating point, whatever the run's length, so each run costs a warm-up and its share of stops.
-SEGMENT = 12
+SEGMENT = 16
 # At reltol=1e-3 a kit flip-flop changed state with its clock low at ff, so the converter's
 # transients run at 1e-4. A stopped segment runs again with gear integration or tighter,
 # never looser.
