@@ -186,8 +186,9 @@ Array
 
 Latch and encoder
    Each channel drives a cross-coupled latch written through nMOS stacks. One shared enable, en_w,
-   opens the stacks 11 to 22 ns after the strobe's rise (15 ns at typical), after the channels'
-   glitch at the rise has passed, and closes them 1 to 3 ns after the strobe's fall. The encoder
+   opens the stacks 11 to 22 ns after en rises (15.4 ns at typical), after the channels' glitch at
+   the rise has passed, and closes them 1.1 to 3.2 ns after en falls, over the five corners and the
+   eight crossings (the same-side decision cases of the Crossings document). The encoder
    turns the thermometer code into binary with 2:1 transmission-gate multiplexers (b3 from q8, b2
    from q4 and q12, b1 from q2, q6, q10 and q14, b0 from the odd bits) and buffers the outputs.
 
@@ -788,8 +789,9 @@ sequencer's inputs.
        leaves, a clear and a change to 1 MS/s
      - code_errors, wake_errors, sequence_errors
    * - idle
-     - whole converter, two conversions, then 30 us tracking and 30 us holding with the strobe low,
-       at 10%, 50% and 90% of vdd with fast low, and at 50% with fast high
+     - whole converter, a conversion at each level (two at the first, after the operating point),
+       then 30 us tracking and 30 us holding with the strobe low, at 10%, 50% and 90% of vdd with
+       fast low, and at 50% with fast high
      - i_idle_ua, unsettled_latches
    * - noise
      - bank at each channel's bias, where the first inverter's output equals the second inverter's

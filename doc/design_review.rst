@@ -115,7 +115,7 @@ reading its netlists, benches, model, logic and documents.
      - serious for CI
      - Every transient sets its maximum step explicitly (1 us in the converter's benches, 10 us in a
        run with a 1 ms wait) and lets the sources' breakpoints set the rest. The ramp runs in
-       segments of 12 judged conversions and the decision cases in runs of 3, two runs at a time
+       segments of 16 judged conversions and the decision cases in runs of 3, two runs at a time
        under sign-off.
      - ``tests/test_benches.py`` (the step of the converter's transient). CPU times in the README.
    * - 13
@@ -228,7 +228,7 @@ reading its netlists, benches, model, logic and documents.
    * - 25
      - At 1e-4 one corner costs about 38 CPU-minutes, and one ramp run at ff 24 minutes on one thread.
      - serious for CI
-     - Every long transient runs in segments of at most 12 judged conversions (16 at 1 MS/s), each
+     - Every long transient runs in segments of at most 16 judged conversions, each
        after one warm-up conversion, side by side.
      - ``tests/test_benches.py`` (segments keep their order). CI's time and each bench's CPU time in
        the README.

@@ -281,3 +281,33 @@ Time reversal at the 1 MS/s capture
 Equal time points in the co-simulation's data
    The first measurement of the co-simulation rejected its data where two time points 1 ns after a
    hold printed equal in wrdata's digits. It now fails only on time that goes back.
+
+Settling figures from decks that were not kept
+   The settling figures quoted for the sample switch (0.20 LSB for the 8/16 um pair alone after
+   0.8 us at ss, 0.003 LSB with the wide switch beside it) came from decks of the sample block that
+   were never committed. The settling bench now makes them (``make settling``), over 0.85 us of
+   tracking and with the array extracted: 0.17 LSB and 0.0023 LSB at ss 1.08 V -40 C. Its sweep of
+   the source resistance also showed that at ff 1.32 V 85 C the array's gate current, about 0.11 uA
+   at 1.19 V, drops across the source and binds before settling does.
+
+Bank sweep started above 0 V
+   To save CPU time the bank's DC sweep was started at 10% of vdd. In the CI run on the commit "Give
+   the settling figures and the largest source resistance from the settling bench, and run its
+   corners one ngspice each", mismatch seed 14 at tt then found no operating point at 0.12 V by
+   gmin or source stepping, and ngspice's transient fallback stopped with "timestep too small", so
+   the mismatch rows had no value. From 0 V the same seed runs, as all twenty did before. The sweep
+   starts at 0 V again and ends at 90% of vdd, above every threshold at every corner.
+
+CI over its 30 minutes with the co-simulation
+   With the co-simulation at five corners, the idle window with fast high and the wire estimates,
+   the whole of CI took 34.9 minutes on 8 cores on the same commit. A 9-conversion ramp segment at
+   tt took 1800 Newton iterations a conversion on average, and one conversion that moved from 0.45 V
+   to 0.62 V took 2400, on 620 MOSFETs, with the device loads at 90% of ngspice's time. Split by
+   phase, that conversion took about 650 iterations at the strobe's rise, 450 to 550 as the write
+   enable rises, 350 at the strobe's fall, 330 at the capture, 185 at the hold and 180 at the
+   clock's fall, and under 150 for the rest of the 10 us. The 1 ns points of the strobe's source
+   cost little, and gear integration took 20% more iterations. Sixteen ngspice on the 8 cores took
+   about a sixth more CPU time a run than ten. The idle bench clocked its flip-flops every 10 us
+   through its quiet windows, 64 clock edges in a run of eight conversions. Its flip-flops now
+   capture only after a conversion, and its later levels take one conversion each, which took it
+   from 2.1 to 0.9 CPU-minutes at ff 1.32 V 85 C with the same currents.

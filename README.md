@@ -82,12 +82,12 @@ the machine lacks them, they install Debian's `python3-venv` and `iverilog` with
 needs root. `make test` also checks for ngspice, signoff, Icarus Verilog, Yosys, OpenROAD, the flow
 scripts and the kit, and stops naming the first one missing. `.ci/run` only calls `make test`.
 
-Other targets, none of them part of CI:
+Other targets, none of them run by CI as they are:
 
 ```
 make logic        # the sequencer's testbench and reset test in Icarus
 make flow         # the sequencer through the stock OpenROAD flow, with its slack and violations
-make cosim        # the converter clocked by the sequencer's RTL through d_cosim, at typical
+make cosim        # by hand at typical, the co-simulation that sign-off runs at every corner
 make thresholds   # rewrites the sequencer testbench's threshold table from the model at typical
 make -j2 crossings        # the shortest benches at the crossings of the specification's ranges
 make -j2 decision-extra   # decision cases after a conversion on the same side at the five corners,
