@@ -344,18 +344,13 @@ in two rows) unless the capacitor shrinks.
 Results
 -------
 
-The extracted figures come from the last run of ``bash .ci/run``, on the commit "Run two ngspice
-at a time in each command bench under sign-off, and the crossings two benches at a time, and add
-the datasheet's plot target", in a fresh clone with an empty HOME on an 8-core machine. The run
-before it, on the commit "Keep the flow clear of a parent make's flags, give each layout build its
-own temporary folder, and place the co-simulation's holds after the reset synchroniser", gave the
-same figures. The converter's benches simulate the extracted array there, with the other blocks
-from their schematics, since only the array is drawn. The schematic figures come from ``signoff sim
-signoff/tiq_adc.toml BENCH --corner CORNER --schematic``, one bench at one corner at a time, on that
-earlier commit, whose circuits and benches are those of the CI run. Where the two differ in the
-digits shown, a cell gives the extracted figure first and the schematic one after the slash. The
-model's figures are its own, computed at each corner from its device runs, and its agreement is
-taken against the extracted or the schematic bank.
+The figures come from the last run of ``bash .ci/run``, on the commit "Put the decision rows first among the project's rows, since sign-off starts its benches in the order of the rows, and record the CI runs' failures", in a fresh
+clone with an empty HOME on an 8-core machine. The converter's benches simulate the extracted array
+there, with the other blocks from their schematics and the wire estimates of the floor plan, since
+only the array is drawn. The figures with the array from its schematic, taken on earlier commits
+before the wire estimates, are not repeated here, and no run on this commit simulated the array
+from its schematic. The model's figures are its own, computed at each corner from its device runs, and its
+agreement is taken against the extracted bank.
 
 .. list-table:: Results at the specification's corners
    :header-rows: 1
@@ -400,7 +395,7 @@ taken against the extracted or the schematic bank.
      - 0.034
      - 0.047
      - 0.029
-     - 0.046
+     - 0.047
      - 0.050
    * - missing codes
      - 0
@@ -432,39 +427,39 @@ taken against the extracted or the schematic bank.
      - 0
    * - average power at 100 kS/s (uW)
      - at most 10 at tt
-     - 0.525 / 0.486
-     - 0.22 / 0.189
-     - 1.53 / 1.48
-     - 0.909 / 0.863
-     - 0.419 / 0.388
+     - 0.531
+     - 0.226
+     - 1.53
+     - 0.917
+     - 0.425
    * - charge per conversion (pC)
      - 
-     - 4.37 / 4.05
-     - 2.04 / 1.75
-     - 11.6 / 11.2
-     - 6.89 / 6.54
-     - 3.88 / 3.59
+     - 4.43
+     - 2.09
+     - 11.6
+     - 6.95
+     - 3.93
    * - decision time, 0.25 LSB overdrive (ns)
      - at most 40 at ss
-     - 16.4 / 16.3
-     - 24.3 / 21.2
-     - 19.9
-     - 20.8
-     - 21.8 / 21.7
-   * - decision cases wrong at the strobe's fall
-     - 0 (the project's row)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 16.7
+     - 24.7
+     - 20.1
+     - 21.0
+     - 22.1
+   * - decision cases wrong at the strobe's fall, and at the capture edge
+     - 0, 0 (the project's rows)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - held error, vin at sampling to vh at decision (LSB)
      - at most 0.1 (the project's row)
-     - 0.073 / 0.071
-     - 0.077 / 0.073
-     - 0.075 / 0.074
-     - 0.067 / 0.065
-     - 0.065 / 0.062
+     - 0.073
+     - 0.077
+     - 0.075
+     - 0.067
+     - 0.065
    * - decision latch moves
      - 0 (the project's row)
      - 0
@@ -474,18 +469,25 @@ taken against the extracted or the schematic bank.
      - 0
    * - kick on vh, decision bench (mV)
      - 
-     - 1.88 / 1.82
-     - 1.20 / 1.14
-     - 2.68 / 2.62
-     - 2.24 / 2.17
-     - 1.59 / 1.53
-   * - supply current, strobe low (uA)
+     - 1.88
+     - 1.20
+     - 2.68
+     - 2.24
+     - 1.59
+   * - en_w after en, at the rise and at the fall (ns)
+     - 
+     - 15.4, 1.81
+     - 14.6, 3.14
+     - 19.1, 1.12
+     - 19.9, 1.29
+     - 20.4, 2.10
+   * - supply current, strobe low, both rates (uA)
      - at most 1 at ff (the project's row: every corner)
-     - 0.0137 / 0.0139
-     - 0.00117 / 0.00116
-     - 0.513 / 0.514
+     - 0.0137
+     - 0.00117
+     - 0.513
      - 0.143
-     - 0.0997 / 0.0999
+     - 0.0997
    * - latches off their rails after idle conversions
      - 0 (the project's row)
      - 0
@@ -495,11 +497,25 @@ taken against the extracted or the schematic bank.
      - 0
    * - transition noise, estimate (LSB rms)
      - at most 0.1
-     - 0.0022
-     - 0.0028 / 0.0029
-     - 0.0019
-     - 0.0020 / 0.0021
-     - 0.0027
+     - 0.0025
+     - 0.0030
+     - 0.0024
+     - 0.0025
+     - 0.0031
+   * - co-simulation: code, wake and sequence errors
+     - 0, 0, 0 (the project's rows)
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - co-simulation: power over nine conversions at 100 kS/s (uW)
+     - 
+     - 0.553
+     - 0.248
+     - 1.54
+     - 0.933
+     - 0.442
    * - model against transistors, largest threshold difference (LSB)
      - at most 0.2
      - 0.0093
@@ -519,7 +535,7 @@ taken against the extracted or the schematic bank.
      - 25.7
      - 25.3
      - 25.8
-     - 25.6
+     - 25.7
      - 25.7
 
 Over 20 mismatch seeds at tt and at ss 1.08 V -40 C the bank had no missing code, and its largest
@@ -561,10 +577,10 @@ With fast high the converter ran 128 conversions at 1 MS/s at tt with the array 
      - 0
    * - average power (uW)
      - at most 60 (stretch)
-     - 5.26
+     - 5.33
    * - charge per conversion (pC)
      - 
-     - 4.38
+     - 4.44
    * - held error, vin at sampling to vh at decision (LSB)
      - 
      - 0.071
@@ -669,7 +685,7 @@ missed the extracted bank by 1.05 to 1.97 LSB at the five corners in the same CI
 Sequencer
 ~~~~~~~~~
 
-The testbench ran 4,461,321 checks with no failure, and the reset test found no unknown or wrong
+The testbench ran 4,752,920 checks with no failure, and the reset test found no unknown or wrong
 output in 1371 samples (``logic`` in the same CI run). After the stock OpenROAD flow for
 ihp-sg13g2, the sequencer takes 235 cells in synthesis and 6416 um2 placed, 55% of its 110 um
 square core. Its worst slack, with a 5% derate on cells and wires, is 9.65 ns for setup and 0.096 ns for hold over the slow (1.08 V, 125 C) and
@@ -690,7 +706,9 @@ bin, from the corner's own DC thresholds. code_errors counts judged results that
 code of those thresholds or from the converter's code at the capture edge, wake_errors counts
 results after which wake is at the wrong level and wake edges away from a capture, and
 sequence_errors counts missing, extra or misplaced edges of smp, stb, valid and fast (20 ns of
-tolerance). COSIM_RESULTS
+tolerance). In the same CI run all three figures were 0 at every corner, with no extra run, and
+ngspice took 190 to 254 s of CPU time a corner with the bank's sweep (``cosim`` in the Results
+table).
 
 .. image:: ramp_codes.png
    :alt: code sequence of the 128-conversion ramp at typical
@@ -699,8 +717,8 @@ CPU time
 ~~~~~~~~
 
 CPU time of ngspice for each command bench in the same CI run, as each bench prints it. The
-configurations and benches ran side by side, so these times include the slowdown of a loaded
-machine.
+configurations and benches ran side by side, about ten ngspice at a time on the 8 cores, so these
+times include the slowdown of a loaded machine. The co-simulation's time includes its bank sweep.
 
 .. list-table::
    :header-rows: 1
@@ -712,33 +730,41 @@ machine.
      - sf 1.32 V 85 C
      - fs 1.08 V 85 C
    * - ramp (min)
-     - 17.2 (1)
-     - 22.2 (2)
-     - 19.0 (0)
-     - 17.9 (0)
-     - 16.7 (1)
+     - 14.7 (0)
+     - 18.9 (0)
+     - 16.6 (0)
+     - 16.1 (0)
+     - 14.5 (0)
    * - decision (min)
-     - 12.5 (0)
-     - 15.8 (0)
+     - 10.4 (0)
      - 13.1 (0)
-     - 12.9 (0)
-     - 11.5 (0)
+     - 11.3 (1)
+     - 10.8 (0)
+     - 10.1 (0)
    * - idle (min)
-     - 1.6 (0)
-     - 2.0 (0)
-     - 1.7 (1)
-     - 1.7 (0)
-     - 1.5 (0)
+     - 1.8 (1)
+     - 1.3 (0)
+     - 1.2 (0)
+     - 1.0 (0)
+     - 0.9 (0)
+   * - cosim (min)
+     - 3.3 (0)
+     - 3.8 (0)
+     - 3.1 (0)
+     - 3.0 (0)
+     - 2.9 (0)
    * - ramp_fast (min)
-     - 15.2 (0)
+     - 16.6 (1)
      - not run
      - not run
      - not run
      - not run
 
 The extra runs after a stop with "timestep too small" are given in parentheses. The bank, noise and
-model benches print no CPU time. Run alone with ``signoff sim`` at ss 1.08 V -40 C, the bank took 33
-s and the noise bench 61 s.
+model benches print no CPU time. In the same run the idle bench at the eight crossings took 8.8
+CPU-minutes in all. The whole run took 32.7 minutes: half a minute to build the venv, run the unit tests
+and draw the array, 29.6 minutes for the converter's specification rows and 2.6 minutes for its
+planted faults.
 
 Verification
 ------------
@@ -824,11 +850,17 @@ their rails just before the rise or 10 ns after the fall. Power is vdd times the
 over whole judged conversions, after one warm-up conversion that is not judged. The transition
 noise is an estimate from .noise, since ngspice has no periodic noise analysis.
 
-The testbench of ``tiq_seq`` runs a reference model of its own beside it and compares smp, stb,
-valid, wake, adc_fast and result in every cycle. It moves enable (both edges), fast and clear in
-every cycle of both periods, drops enable during a strobe, tries count 0, 1 and 2 and low above
-high, crosses the window bits with up to 45 ns of skew between them (7 to 8 and back, for low and
-high, in both bit orders), and ends with 4000 steps of random traffic from one fixed seed. It fails
+The testbench of ``tiq_seq`` records every write of the core's group as a transaction (its value
+and when its first and last bits moved) and checks the sequencer against those writes. After each
+period boundary the group in force must be one that was written, a write must act at the boundary
+that its latency allows (or the one before, inside the synchronisers' uncertainty), and smp, stb,
+valid, wake, adc_fast and result must follow the group actually in force. It moves enable (both
+edges), fast and clear in every cycle of both periods, drops enable during a strobe, tries count 0,
+1 and 2 and low above high, crosses the window bits with up to 45 ns of skew between them (7 to 8
+and back, for low and high, in both bit orders), and ends with 4000 steps of random traffic from
+one fixed seed that keep the least spacing between writes. Close writes in opposite bit orders, 51
+ns apart, must never load a value that was not written, and at 50 ns and 30 ns apart the hazard
+must be shown (a value never written loaded), since those writes break the stated spacing. It fails
 if a case that it counts was never reached. The reset test checks every output bit against its
 reset value, and for unknown levels, with the clock stopped and the inputs unknown, with the clock
 running, and with reset asserted during a strobe.
@@ -860,7 +892,10 @@ Open items
 The items below are open or were not run. ``signoff/pending`` lists the first, and ``make test``
 prints it.
 
-- CI_TIME_ITEM
+- The whole of CI took 32.7 minutes on 8 cores, over its aim of 30 minutes, after four recorded
+  attempts (``signoff/pending``). The co-simulation at the five corners, the wire estimates and the
+  idle window with fast high added CPU time, and the run is bound by the CPU time of ngspice at the
+  edges of each conversion, about 220 CPU-minutes in all.
 - The decision cases at 1 MS/s and the same-side decision cases run outside CI, by ``make
   decision-extra`` and ``make crossings``, and the 1 MS/s ramp runs in CI at typical only.
 - At the crossings of the specification's ranges, only the idle rows (in CI) and the same-side

@@ -310,4 +310,9 @@ CI over its 30 minutes with the co-simulation
    about a sixth more CPU time a run than ten. The idle bench clocked its flip-flops every 10 us
    through its quiet windows, 64 clock edges in a run of eight conversions. Its flip-flops now
    capture only after a conversion, and its later levels take one conversion each, which took it
-   from 2.1 to 0.9 CPU-minutes at ff 1.32 V 85 C with the same currents.
+   from 2.1 to 0.9 CPU-minutes at ff 1.32 V 85 C with the same currents. With those changes and ramp
+   segments of 16 the next run took 34.4 minutes. Sign-off starts its benches in the order of the
+   rows, the locked file's first, and the decision runs at four corners, whose rows came late among
+   the project's, started only after 22 minutes. With the decision rows first among the project's
+   rows the run took 32.7 minutes, with 29.6 of them for the converter's rows. The CI time stays
+   open.

@@ -28,13 +28,12 @@ vin, fast ────────────────► ┌─────
 
 ## Results
 
-The figures come from the last run of `bash .ci/run`, on the commit "Run two ngspice at a time in
-each command bench under sign-off, and the crossings two benches at a time, and add the datasheet's
-plot target", in a fresh clone with an empty HOME on an 8-core machine. The converter's benches
-simulate the extracted array with the other blocks from their schematics. Each figure is the worst over the five corners of the
-specification (tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 85 C, sf 1.32 V 85 C, fs 1.08 V 85 C)
-unless the row names one. The datasheet gives each corner, the schematic figures beside them, and
-the definitions.
+The figures come from the last run of `bash .ci/run`, on the commit "Put the decision rows first among the project's rows, since sign-off starts its benches in the order of the rows, and record the CI runs' failures", in a fresh clone
+with an empty HOME on an 8-core machine. The converter's benches simulate the extracted array with
+the other blocks from their schematics, each with the wire estimates of the floor plan in the
+datasheet. Each figure is the worst over the five corners of the specification (tt 1.2 V 27 C,
+ss 1.08 V -40 C, ff 1.32 V 85 C, sf 1.32 V 85 C, fs 1.08 V 85 C) unless the row names one. The
+datasheet gives each corner and the definitions.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
@@ -43,16 +42,23 @@ the definitions.
 | missing codes, no mismatch and 20 mismatch seeds at tt and ss | 0 | 0 | every corner |
 | largest \|DNL\|, endpoint fit (LSB) | at most 0.75 | 0.050, and 0.270 over 20 seeds at tt (0.413 at ss) | fs, tt |
 | ramp of 128 conversions: code errors, sequence faults | 0 | 0 | every corner |
-| average power at 100 kS/s (uW) | at most 10 at tt | 0.525 at tt (4.37 pC a conversion), 1.53 at ff | tt |
-| decision time, 0.25 LSB overdrive (ns) | at most 40 at ss | 24.3 | ss |
+| average power at 100 kS/s (uW) | at most 10 at tt | 0.531 at tt (4.43 pC a conversion), 1.53 at ff | tt |
+| decision time, 0.25 LSB overdrive (ns) | at most 40 at ss | 24.7 | ss |
+| decision cases wrong at the strobe's fall or at the capture edge | 0 (the project's rows) | 0 | every corner |
 | held error, vin at sampling to vh at decision (LSB) | at most 0.1 (the project's row) | 0.077 | ss |
-| supply current, strobe low (uA) | at most 1 at ff | 0.513 | ff |
-| transition noise, estimate from .noise (LSB rms) | at most 0.1 | 0.0028 | ss |
+| supply current, strobe low, fast low and high (uA) | at most 1 at ff | 0.513 | ff |
+| transition noise, estimate from .noise to 50 MHz (LSB rms) | at most 0.1 | 0.0031 | fs |
+| converter with the sequencer's RTL: code, wake and sequence errors | 0 (the project's rows) | 0 | every corner |
 | model against transistors, largest threshold difference (LSB) | at most 0.2 | 0.016 | ss |
 | model SNDR, near-full-scale sine (dB) | at least 24 at tt (stretch) | 25.7 at tt, 25.3 at ss | tt |
-| 1 MS/s at tt: power (uW), sequence faults | at most 60, 0 (stretch) | 5.26, 0 | tt |
-| sequencer testbench failures, unknown outputs after reset | 0 | 0 of 4,461,321 checks, 0 | |
+| 1 MS/s at tt: power (uW), sequence faults | at most 60, 0 (stretch) | 5.33, 0 | tt |
+| sequencer testbench failures, unknown outputs after reset | 0 | 0 of 4,752,920 checks, 0 | |
 | sequencer after the flow: setup and hold slack (ns), routing violations | at least 0, 0 | 9.65 and 0.096, 0 | slow and fast Liberty, 5% derate |
+
+Outside CI, the decision cases at 1 MS/s gave 24.7 ns at ss with no wrong code, the same-side
+decision cases no wrong code at the five corners and eight crossings, and the settling bench a
+largest source resistance of 33 kohm at 100 kS/s and 3.9 kohm at 1 MS/s for 0.1 LSB of settling
+(the datasheet and the Crossings document give the runs).
 
 The last line of each configuration's run was:
 
@@ -63,7 +69,8 @@ The last line of each configuration's run was:
 | signoff/tiq_crossings.toml | `SIGNOFF PASS tiq_crossings` |
 
 Only `SIGNOFF PASS` is signed off. Every row of the three configurations was met in that run, the
-four planted faults were caught, and the run took 31.5 minutes on 8 cores.
+four planted faults were caught, and the run took 32.7 minutes on 8 cores, over the aim of
+30 minutes (see Open items).
 
 ## Use
 
@@ -121,9 +128,11 @@ before it starts.
 ## Open items
 
 `signoff/pending` lists what is not met yet, and `make test` prints it. Every row of the three
-configurations is met. The one item in the list is the time of CI: 31.5 minutes on 8 cores against
-an aim of 30. The datasheet's Open items section lists what was not run or not built, such as the
-decision cases at 1 MS/s and a layout of the blocks other than the array.
+configurations is met. The one item in the list is the time of CI: 32.7 minutes on 8 cores
+against an aim of 30, after three recorded attempts. The converter's transients are bound by
+ngspice's device loads at the strobe's and the clock's edges, and the co-simulation, the wire
+estimates and the idle window with fast high added CPU time. The datasheet's Open items section
+lists what was not run or not built, such as a layout of the blocks other than the array.
 
 A find outside the project: the kit's KLayout deck checks the wide-metal spacing with shielding.
 Where a wide region shares edges with the lines, KLayout can drop real pairs depending on the order
