@@ -344,13 +344,14 @@ in two rows) unless the capacitor shrinks.
 Results
 -------
 
-The figures come from the last run of ``bash .ci/run``, on the commit "Put the decision rows first among the project's rows, since sign-off starts its benches in the order of the rows, and record the CI runs' failures", in a fresh
-clone with an empty HOME on an 8-core machine. The converter's benches simulate the extracted array
-there, with the other blocks from their schematics and the wire estimates of the floor plan, since
-only the array is drawn. The figures with the array from its schematic, taken on earlier commits
-before the wire estimates, are not repeated here, and no run on this commit simulated the array
-from its schematic. The model's figures are its own, computed at each corner from its device runs, and its
-agreement is taken against the extracted bank.
+The figures come from the last run of ``bash .ci/run``, on the commit "Put the decision rows first
+among the project's rows, since sign-off starts its benches in the order of the rows, and record the
+CI runs' failures", in a fresh clone with an empty HOME on an 8-core machine. The converter's
+benches simulate the extracted array there, with the other blocks from their schematics and the wire
+estimates of the floor plan, since only the array is drawn. The figures with the array from its
+schematic, taken on earlier commits before the wire estimates, are not repeated here, and no run on
+this commit simulated the array from its schematic. The model's figures are its own, computed at
+each corner from its device runs, and its agreement is taken against the extracted bank.
 
 .. list-table:: Results at the specification's corners
    :header-rows: 1

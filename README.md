@@ -28,12 +28,13 @@ vin, fast ────────────────► ┌─────
 
 ## Results
 
-The figures come from the last run of `bash .ci/run`, on the commit "Put the decision rows first among the project's rows, since sign-off starts its benches in the order of the rows, and record the CI runs' failures", in a fresh clone
-with an empty HOME on an 8-core machine. The converter's benches simulate the extracted array with
-the other blocks from their schematics, each with the wire estimates of the floor plan in the
-datasheet. Each figure is the worst over the five corners of the specification (tt 1.2 V 27 C,
-ss 1.08 V -40 C, ff 1.32 V 85 C, sf 1.32 V 85 C, fs 1.08 V 85 C) unless the row names one. The
-datasheet gives each corner and the definitions.
+The figures come from the last run of `bash .ci/run`, on the commit "Put the decision rows first
+among the project's rows, since sign-off starts its benches in the order of the rows, and record the
+CI runs' failures", in a fresh clone with an empty HOME on an 8-core machine. The converter's
+benches simulate the extracted array with the other blocks from their schematics, each with the wire
+estimates of the floor plan in the datasheet. Each figure is the worst over the five corners of the
+specification (tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 85 C, sf 1.32 V 85 C, fs 1.08 V 85 C)
+unless the row names one. The datasheet gives each corner and the definitions.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
