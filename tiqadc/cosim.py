@@ -253,15 +253,10 @@ def trace(data, name):
     """One saved vector, checked against the time axis."""
     if "time" not in data or name not in data:
         raise MeasureError(f"no vector {name!r} in the co-simulation data")
-    time = np.asarray(data["time"], float)
-    values = np.asarray(data[name], float)
-    # wrdata's digits can print two points close to an edge at one time
-    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
-        raise MeasureError("time does not increase")
-    if values.shape != time.shape:
-        raise MeasureError(f"{name} has {values.size} points for {time.size} times")
-    if not np.all(np.isfinite(values)) or not np.all(np.isfinite(time)):
-        raise MeasureError(f"{name} is not finite")
+    # wrdata's digits can print two points close to an edge at one time, which _scale accepts
+    time = measure._scale("time", data["time"])
+    values = measure._series(name, data[name], 2)
+    measure._same_length(name, values, time)
     return time, values
 
 
