@@ -125,32 +125,27 @@ build/crossings/%.txt: build/gds/tiq_array.gds
 	  grep "^$$bench $*:" build/crossings/$$bench-$*.log || echo "$$bench $*: no result"; \
 	done > $@.part; mv $@.part $@; exit $$status
 
-# decision cases after a conversion on the same side at the five corners, and at 1 MS/s at the ends
-# of the decision row's range, outside CI (make -j2 decision-extra runs two at once)
+# Benches that run outside CI, each at one corner by signoff sim into build/extra/BENCH@CORNER:
+# the decision cases after a conversion on the same side at the five corners and at 1 MS/s at the
+# ends of the decision row's range (make -j2 decision-extra), and track settling with the largest
+# source resistance at both rates at the five corners (make -j2 settling). The settling bench
+# runs one ngspice at a time, since each of its corners would otherwise start six.
 CORNERS := tt_1p20V_27C ss_1p08V_m40C ff_1p32V_85C sf_1p32V_85C fs_1p08V_85C
 EXTRA_RUNS := $(CORNERS:%=decision_same@%) decision_fast@ss_1p08V_m40C decision_fast@ff_1p32V_85C
+EXTRA_JOBS_settling := TIQ_JOBS=1
 
 decision-extra: $(EXTRA_RUNS:%=build/extra/%.txt)
+	@cat $^
+
+settling: $(CORNERS:%=build/extra/settling@%.txt)
 	@cat $^
 
 build/extra/%.txt: build/gds/tiq_array.gds tools
 	@mkdir -p build/extra
 	@bench=$(word 1,$(subst @, ,$*)); corner=$(word 2,$(subst @, ,$*)); \
-	  signoff sim signoff/tiq_adc.toml $$bench --corner $$corner --samples 0 --out build/extra/$* \
-	    > build/extra/$*.log 2>&1; status=$$?; \
+	  $(EXTRA_JOBS_$(word 1,$(subst @, ,$*))) signoff sim signoff/tiq_adc.toml $$bench --corner $$corner \
+	    --samples 0 --out build/extra/$* > build/extra/$*.log 2>&1; status=$$?; \
 	  grep "^$$bench $$corner:" build/extra/$*.log > $@.part || echo "$$bench $$corner: no result" > $@.part; \
-	  mv $@.part $@; exit $$status
-
-# track settling and the largest source resistance at both rates at the five corners, outside CI
-# (make -j2 settling runs two corners at once)
-settling: $(CORNERS:%=build/settling/%.txt)
-	@cat $^
-
-build/settling/%.txt: build/gds/tiq_array.gds tools
-	@mkdir -p build/settling
-	@TIQ_JOBS=1 signoff sim signoff/tiq_adc.toml settling --corner $* --samples 0 --out build/settling/$* \
-	    > build/settling/$*.log 2>&1; status=$$?; \
-	  grep "^settling $*:" build/settling/$*.log > $@.part || echo "settling $*: no result" > $@.part; \
 	  mv $@.part $@; exit $$status
 
 clean:
