@@ -894,7 +894,7 @@ The items below are open or were not run. ``signoff/pending`` lists the first, a
 prints it.
 
 - The whole of CI took 32.7 minutes on 8 cores, over its aim of 30 minutes, after four recorded
-  attempts (``signoff/pending``). The co-simulation at the five corners, the wire estimates and the
+  attempts (``signoff/pending``), and 34.8 minutes with the same benches on a later commit. The co-simulation at the five corners, the wire estimates and the
   idle window with fast high added CPU time, and the run is bound by the CPU time of ngspice at the
   edges of each conversion, about 220 CPU-minutes in all.
 - The decision cases at 1 MS/s and the same-side decision cases run outside CI, by ``make

@@ -71,7 +71,10 @@ The last line of each configuration's run was:
 
 Only `SIGNOFF PASS` is signed off. Every row of the three configurations was met in that run, the
 four planted faults were caught, and the run took 32.7 minutes on 8 cores, over the aim of
-30 minutes (see Open items).
+30 minutes (see Open items). A run on the later commit "Run the decision cases outside CI and the
+settling bench through one recipe, the settling bench still one ngspice at a time", whose benches
+are the same, gave the same figures and last lines in 34.8 minutes, with each command bench taking
+up to 8% more CPU time on the same machine.
 
 ## Use
 
