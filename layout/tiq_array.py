@@ -1,18 +1,12 @@
-import os
-import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
+from layout.kit import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA2, VIA3, VIA_HALF, Pen,
+                        boxes, kit_library, micrometres, new_layout, pcell, read_schematic, write)
 
 SCHEMATIC = Path("spice/tiq_array.sp")
 OUTPUT = Path("build/gds/tiq_array.gds")
 TOP = "tiq_array"
-
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
-TEXT = {METAL1: (8, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
 # The input pair sits in the outer row and reaches the vh bus by Metal1 stubs, so that the rest
 # of a channel lines the bus and o1, o2, tb and t cross it in about 2.5 um.
@@ -44,7 +38,6 @@ ROW_TOP = 1.45
 BAR = 0.35
 GATE = 0.8
 LEVEL = 0.5
-BAR_LENGTH = 0.75  # shortest Metal2 or Metal3 piece above the minimum area
 RAIL_HALF = 0.12
 TIE_GAP = 0.6
 TIE_HEIGHT = 1.0
@@ -70,34 +63,6 @@ class Column:
     devices: dict
 
 
-def micrometres(text):
-    scale = {"n": 1e-3, "u": 1.0}
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text) * 1e6
-
-
-def read_schematic(path):
-    cards = []
-    for line in path.read_text().splitlines():
-        line = line.split("$")[0].strip()
-        if line.startswith("+"):
-            cards[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            cards.append(line)
-
-    subcircuits, body = {}, None
-    for card in cards:
-        words = card.split()
-        nodes = [word for word in words if "=" not in word]
-        params = dict(word.split("=") for word in words if "=" in word)
-        if words[0] == ".subckt":
-            body = subcircuits[words[1]] = {"ports": nodes[2:], "defaults": params, "instances": []}
-        elif words[0] == ".ends":
-            body = None
-        else:
-            body["instances"].append((nodes[0], nodes[1:-1], nodes[-1], params))
-    return subcircuits
-
-
 def columns_of(subcircuits):
     columns = []
     for name, nodes, model, params in subcircuits[TOP]["instances"]:
@@ -110,75 +75,6 @@ def columns_of(subcircuits):
                                      micrometres(size["w"]), micrometres(size["l"]), int(size["ng"]))
         columns.append(Column(name, dict(zip(definition["ports"], nodes)), devices))
     return columns
-
-
-def kit_library():
-    klayout = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-    sys.path += [str(klayout), str(klayout / "pycell4klayout-api/source/python")]
-    # The kit writes each PCell module, preprocessed, to one fixed name in the temporary folder and
-    # deletes it after loading, so two builds at once remove each other's file. Each build gets a
-    # folder of its own.
-    with tempfile.TemporaryDirectory(prefix="tiq_pcells_") as folder:
-        shared, tempfile.tempdir = tempfile.tempdir, folder
-        try:
-            import sg13g2_pycell_lib  # noqa: F401, registers the kit's SG13_dev library
-        finally:
-            tempfile.tempdir = shared
-    return db.Library.library_by_name("SG13_dev")
-
-
-def pcell(layout, library, name, **params):
-    variant = layout.add_pcell_variant(library, library.layout().pcell_id(name),
-                                       {key: str(value) for key, value in params.items()})
-    return layout.cell(variant)
-
-
-def boxes(cell, layer):
-    layout = cell.layout()
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
-    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda box: box.left)
-
-
-class Pen:
-    def __init__(self, cell, mirrored=False):
-        self.cell = cell
-        self.trans = db.DCplxTrans(1, 0, mirrored, 0, 0)
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.cell.layout().layer(*layer)).insert(self.trans * db.DBox(x0, y0, x1, y1))
-
-    def square(self, layer, x, y, half):
-        self.box(layer, x - half, y - half, x + half, y + half)
-
-    def real_y(self, y):
-        return (self.trans * db.DPoint(0, y)).y
-
-    def place(self, child, x, y):
-        self.cell.insert(db.DCellInstArray(child.cell_index(), self.trans * db.DCplxTrans(x, y)))
-
-    def label(self, layer, text, x, y):
-        point = self.trans * db.DPoint(x, y)
-        self.cell.shapes(self.cell.layout().layer(*TEXT[layer])).insert(db.DText(text, point.x, point.y))
-
-    def via1(self, x, y):
-        self.box(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-        self.square(VIA1, x, y, 0.095)
-
-    def bar(self, xs, y):
-        low, high = min(xs) - 0.145, max(xs) + 0.145
-        grow = max(0.0, BAR_LENGTH - (high - low)) / 2
-        self.box(METAL2, low - grow, y - 0.1, high + grow, y + 0.1)
-
-    def rise(self, x, y):
-        for layer in (METAL2, METAL3):
-            self.box(layer, x - BAR_LENGTH / 2, y - 0.1, x + BAR_LENGTH / 2, y + 0.1)
-        self.square(VIA2, x, y, 0.095)
-        self.square(VIA3, x, y, 0.095)
-
-    def stack(self, x, y):
-        self.square(VIA1, x, y, 0.095)
-        self.square(METAL2, x, y, 0.2)
-        self.square(VIA2, x, y, 0.095)
 
 
 def draw_device(pen, cell, device, x, top, drains, reach, points):
@@ -203,16 +99,12 @@ def draw_device(pen, cell, device, x, top, drains, reach, points):
     for finger in fingers:
         pen.box(GATPOLY, finger.left, min(y, finger.bottom), finger.right, max(y, finger.top))
     pen.box(GATPOLY, min(anchor - 0.15, fingers[0].left), y - 0.15, max(anchor + 0.15, fingers[-1].right), y + 0.15)
-    pen.square(CONT, anchor, y, 0.08)
-    pen.square(METAL1, anchor, y, 0.155)
+    pen.contact(anchor, y)
     points.setdefault((device.gate, y), []).append(anchor)
 
 
 def build():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    top = layout.create_cell(TOP)
+    layout, top = new_layout(TOP)
     library = kit_library()
     columns = columns_of(read_schematic(SCHEMATIC))
     width = PITCH * len(columns)
@@ -266,7 +158,7 @@ def build():
         ends = [levels["pmos"][net], -levels["nmos"][net]]
         pen.box(METAL3, x - 0.1, min(ends) - 0.15, x + 0.1, max(ends) + 0.15)
         for y in ends:
-            pen.square(VIA3, x, y, 0.095)
+            pen.square(VIA3, x, y, VIA_HALF)
 
     # channels side by side
     ports = []
@@ -314,7 +206,7 @@ def build():
                 elif net in WIRES:
                     x = left + WIRES[net]
                     side.bar(xs + [x], y)
-                    side.square(VIA2, x, y, 0.095)
+                    side.square(VIA2, x, y, VIA_HALF)
                     wires.setdefault(net, []).append(side.real_y(y))
                 elif net != supply:
                     side.bar(xs, y)
@@ -322,7 +214,7 @@ def build():
             # supply rail down to the ties
             if (supply, level[supply]) in points:
                 x = left + STRAP
-                side.square(VIA2, x, level[supply], 0.095)
+                side.square(VIA2, x, level[supply], VIA_HALF)
                 side.box(METAL3, x - 0.1, level[supply] - 0.15, x + 0.1, ties + 0.15)
                 side.stack(x, ties)
 
@@ -346,8 +238,7 @@ def build():
         pen.box(METAL3, x - 0.1, edge, x + 0.1, high)
         pen.label(METAL3, name, x, edge + 0.1)
 
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
+    write(layout, OUTPUT)
     return layout
 
 
