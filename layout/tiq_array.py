@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from layout.kit import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA2, VIA3, VIA_HALF, Pen,
+from layout.kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA2, VIA3, VIA_HALF, Pen,
                         boxes, kit_library, micrometres, new_layout, pcell, read_schematic, write)
 
 SCHEMATIC = Path("spice/tiq_array.sp")
@@ -99,7 +99,8 @@ def draw_device(pen, cell, device, x, top, drains, reach, points):
     for finger in fingers:
         pen.box(GATPOLY, finger.left, min(y, finger.bottom), finger.right, max(y, finger.top))
     pen.box(GATPOLY, min(anchor - 0.15, fingers[0].left), y - 0.15, max(anchor + 0.15, fingers[-1].right), y + 0.15)
-    pen.contact(anchor, y)
+    pen.square(CONT, anchor, y, 0.08)
+    pen.square(METAL1, anchor, y, 0.155)
     points.setdefault((device.gate, y), []).append(anchor)
 
 
