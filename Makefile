@@ -6,6 +6,8 @@ VENV_READY := $(VENV)/.installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS := tiq_array tiq_latch tiq_encoder tiq_clkbuf tiq_sample
+GDS := $(BLOCKS:%=build/gds/%.gds)
 
 .PHONY: all test tools unit rules signoff ramp layout layout-plot crossings decision-extra settling flow \
 	cosim logic thresholds plots clean FORCE
@@ -51,8 +53,8 @@ test: tools unit rules signoff
 unit: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
-rules: build/gds/tiq_array.gds $(VENV_READY)
-	$(PYTHON) -m layout.rules $<
+rules: $(GDS) $(VENV_READY)
+	@status=0; for gds in $(GDS); do echo "$$gds:"; $(PYTHON) -m layout.rules $$gds || status=1; done; exit $$status
 
 # the configurations run side by side, each into its own log, printed in turn once all have ended
 SIGNOFF_LOGS = $(CONFIGS:signoff/%.toml=build/signoff-logs/%.log)
@@ -94,10 +96,10 @@ flow: $(VENV_READY)
 cosim: $(VENV_READY)
 	$(PYTHON) -m tiqadc.cosim
 
-layout: build/gds/tiq_array.gds
+layout: $(GDS)
 
-build/gds/tiq_array.gds: layout/tiq_array.py spice/tiq_array.sp $(VENV_READY)
-	$(PYTHON) -m layout.tiq_array
+build/gds/%.gds: layout/%.py layout/kit.py spice/%.sp $(VENV_READY)
+	$(PYTHON) -m layout.$*
 
 # the datasheet's curves from the spec folder of a sign-off run of tiq_adc
 SIGNOFF_SPEC ?= build/signoff/tiq_adc/spec
@@ -105,8 +107,8 @@ plots: $(VENV_READY)
 	$(PYTHON) -m tiqadc.plot_datasheet $(SIGNOFF_SPEC) doc
 	$(PYTHON) -m tiqadc.plot_ramp $(SIGNOFF_SPEC)/ramp/tt_1p20V_27C doc/ramp_codes.png
 
-layout-plot: build/gds/tiq_array.gds
-	$(PYTHON) -m layout.plot $< doc/tiq_array_layout.png
+layout-plot: $(GDS)
+	@for block in $(BLOCKS); do $(PYTHON) -m layout.plot build/gds/$$block.gds doc/$${block}_layout.png 900 || exit 1; done
 
 # each block's shortest benches at the ends of the specification's ranges that the corners leave
 # out, outside CI (make -j2 crossings runs two crossings at once)
@@ -117,7 +119,7 @@ CROSSING_BENCHES := bank noise idle decision decision_same
 crossings: $(CROSSINGS:%=build/crossings/%.txt)
 	@cat $^
 
-build/crossings/%.txt: build/gds/tiq_array.gds
+build/crossings/%.txt: $(GDS)
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim signoff/tiq_crossings.toml $$bench --corner $* --samples 0 \
@@ -140,7 +142,7 @@ decision-extra: $(EXTRA_RUNS:%=build/extra/%.txt)
 settling: $(CORNERS:%=build/extra/settling@%.txt)
 	@cat $^
 
-build/extra/%.txt: build/gds/tiq_array.gds tools
+build/extra/%.txt: $(GDS) tools
 	@mkdir -p build/extra
 	@bench=$(word 1,$(subst @, ,$*)); corner=$(word 2,$(subst @, ,$*)); \
 	  $(EXTRA_JOBS_$(word 1,$(subst @, ,$*))) signoff sim signoff/tiq_adc.toml $$bench --corner $$corner \

@@ -1,6 +1,7 @@
 import os
 import sys
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -15,6 +16,20 @@ TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25), M
 # shortest Metal2 or Metal3 piece 0.2 um wide above the minimum area
 PIECE = 0.75
 VIA_HALF = 0.095
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    w: float
+    l: float
+    ng: int
 
 
 def micrometres(text):
@@ -43,6 +58,17 @@ def read_schematic(path):
         else:
             body["instances"].append((nodes[0], nodes[1:-1], nodes[-1], params))
     return subcircuits
+
+
+def devices_of(subcircuits, name):
+    """The MOS devices of one subcircuit by instance name, sizes in um."""
+    devices = {}
+    for device, nodes, model, params in subcircuits[name]["instances"]:
+        if model in MOS:
+            drain, gate, source, _ = nodes
+            devices[device] = Device(device, model.split("_")[-1], drain, gate, source, micrometres(params["w"]),
+                                     micrometres(params["l"]), int(params["ng"]))
+    return devices
 
 
 def kit_library():
@@ -78,6 +104,20 @@ def pcell(layout, library, name, **params):
     return layout.cell(variant)
 
 
+class Cells:
+    """One PCell variant for each device kind and size."""
+
+    def __init__(self, layout, library):
+        self.layout, self.library, self.variants = layout, library, {}
+
+    def __call__(self, device):
+        key = (device.kind, device.w, device.l, device.ng)
+        if key not in self.variants:
+            self.variants[key] = pcell(self.layout, self.library, device.kind, w=f"{device.w:g}u",
+                                       l=f"{device.l:g}u", ng=device.ng)
+        return self.variants[key]
+
+
 def boxes(cell, layer):
     layout = cell.layout()
     region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
@@ -85,9 +125,13 @@ def boxes(cell, layer):
 
 
 class Pen:
-    def __init__(self, cell, mirrored=False, x=0.0, y=0.0):
+    def __init__(self, cell, mirrored=False, x=0.0, y=0.0, axis=None):
         self.cell = cell
         self.trans = db.DCplxTrans(1, 0, mirrored, x, y)
+
+        # a left-right mirror about the vertical line x = axis
+        if axis is not None:
+            self.trans = db.DCplxTrans(1, 180, True, 2 * axis, 0)
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.shapes(self.cell.layout().layer(*layer)).insert(self.trans * db.DBox(x0, y0, x1, y1))

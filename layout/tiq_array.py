@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from layout.kit import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA2, VIA3, VIA_HALF, Pen,
+from layout.kit import (ACTIV, CONT, GATPOLY, Device, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, VIA2, VIA3, VIA_HALF, Pen,
                         boxes, kit_library, micrometres, new_layout, pcell, read_schematic, write)
 
 SCHEMATIC = Path("spice/tiq_array.sp")
@@ -42,18 +42,6 @@ RAIL_HALF = 0.12
 TIE_GAP = 0.6
 TIE_HEIGHT = 1.0
 WELL_EDGE = 0.75
-
-
-@dataclass
-class Device:
-    name: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-    w: float
-    l: float
-    ng: int
 
 
 @dataclass

@@ -43,17 +43,4 @@ xmux0_high m0_9 m0_13 q12 qb12 m0_high vdd vss tiq_encoder_mux
 xmux0 m0_low m0_high q8 qb8 m0 vdd vss tiq_encoder_mux
 xbuffer0 m0 b0 vdd vss tiq_encoder_buffer
 
-* wire estimates of the tree, 0.2 fF/um across a row as wide as the latch row
-cwire_m0_1 m0_1 vss 3f $ 15 um
-cwire_m0_5 m0_5 vss 3f
-cwire_m0_9 m0_9 vss 3f
-cwire_m0_13 m0_13 vss 3f
-cwire_m0_low m0_low vss 6f $ 30 um
-cwire_m0_high m0_high vss 6f
-cwire_m1_low m1_low vss 6f
-cwire_m1_high m1_high vss 6f
-cwire_m0 m0 vss 2f $ 10 um to the buffers
-cwire_m1 m1 vss 2f
-cwire_m2 m2 vss 2f
-
 .ends tiq_encoder

@@ -35,16 +35,12 @@ xwide_dummy_n vh wide_c vh vss sg13_lv_nmos w=6u l=0.13u ng=2
 xwide_dummy_p vh wide_t vh vdd sg13_lv_pmos w=12u l=0.13u ng=3
 
 * hold capacitor, 20 pF
-* Sized for the array's kick on vh (about 34 fC at typical, 0.07 LSB here). Each plate is 4 pF,
-* 51.64 um square at 1.5 fF/um2, so resize it by the count of plates.
-xhold_1 vh vss cap_cmim w=51.64u l=51.64u
-xhold_2 vh vss cap_cmim w=51.64u l=51.64u
-xhold_3 vh vss cap_cmim w=51.64u l=51.64u
-xhold_4 vh vss cap_cmim w=51.64u l=51.64u
-xhold_5 vh vss cap_cmim w=51.64u l=51.64u
-
-* wire estimates of the wide switch's gate lines, 20 um each
-cwire_wide_t wide_t vss 4f
-cwire_wide_c wide_c vss 4f
+* Sized for the array's kick on vh (about 34 fC at typical, 0.07 LSB here). Each plate is 4 pF at
+* 1.5 fF/um2, drawn 132.4 by 20.14 um so that the bank of five spans the array's 136 um.
+xhold_1 vh vss cap_cmim w=132.4u l=20.14u
+xhold_2 vh vss cap_cmim w=132.4u l=20.14u
+xhold_3 vh vss cap_cmim w=132.4u l=20.14u
+xhold_4 vh vss cap_cmim w=132.4u l=20.14u
+xhold_5 vh vss cap_cmim w=132.4u l=20.14u
 
 .ends tiq_sample
