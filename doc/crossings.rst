@@ -71,8 +71,8 @@ The figures below come from one run of ``make -k -j2 crossings``, with ``TIQ_JOB
 (the machine's 8 cores), on the commit "Share one late write enable among the latches, and hold the
 step to 1 ns over the strobe's first 30 ns", with the array extracted. That commit came before the
 wide sample switch for 1 MS/s and the wire estimates of the undrawn blocks, and the bank, noise and
-decision benches were not run again at the crossings since. The idle rows run in CI at every
-crossing on the current circuits. The bank gives the span, the
+decision benches were not run again at the crossings since, nor with every block drawn and
+extracted. The idle rows run in CI at every crossing on the current circuits. The bank gives the span, the
 largest \|DNL\| and the missing codes, the noise bench the worst channel's transition noise, the
 idle bench the largest supply current with the strobe low and the latches off their rails, and the
 decision bench the decision time, the wrong codes, the held error and the latch moves. The extra

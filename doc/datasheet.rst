@@ -186,9 +186,10 @@ Array
 
 Latch and encoder
    Each channel drives a cross-coupled latch written through nMOS stacks. One shared enable, en_w,
-   opens the stacks 11 to 22 ns after en rises (15.4 ns at typical), after the channels' glitch at
-   the rise has passed, and closes them 1.1 to 3.2 ns after en falls, over the five corners and the
-   eight crossings (the same-side decision cases of the Crossings document). The encoder
+   opens the stacks 16.9 to 22.4 ns after en rises at the five corners (16.9 ns at typical), after
+   the channels' glitch at the rise has passed, and closes them 1.2 to 3.3 ns after en falls. On the
+   circuits before the blocks were drawn, the same-side decision cases at the eight crossings gave
+   11.1 to 22.1 ns and 1.1 to 3.2 ns (Crossings document), with no latch moved. The encoder
    turns the thermometer code into binary with 2:1 transmission-gate multiplexers (b3 from q8, b2
    from q4 and q12, b1 from q2, q6, q10 and q14, b0 from the odd bits) and buffers the outputs.
 
@@ -240,40 +241,208 @@ Threshold model
 Layout
 ------
 
-``layout/tiq_array.py`` draws tiq_array with the kit's PCells from the sizes in
-``spice/tiq_array.sp`` and writes ``build/gds/tiq_array.gds`` (``make layout``). The seventeen
-columns (a dummy, channels 1 to 15, a dummy) stand 8 um apart in one orientation along a single vh
-bus on Metal1, the pMOS half mirrored over the nMOS half. Each half has one row of first-inverter
-devices at its outer edge and one row of gating, keeper, second-inverter and booster devices beside
-the bus, so o1, o2, tb and t each cross the bus once on a short Metal3 wire of their own. en and
-en_b run on Metal4 rails, and t and tb leave on Metal3 at the nMOS edge. A substrate tie row on each
-half keeps every N+ area within 20 um of a tie. The array is 136.0 um by 23.7 um (3222 um2), and its
-wiring adds 1.8 fF to each o1, with 0.24 fF from o1 to o2. The other blocks are not drawn.
+Every block is drawn by a short script in ``layout/`` with klayout.db and the kit's PCells, one PCell
+at a time, from the device sizes in its schematic in ``spice/``, and ``make layout`` writes
+``build/gds/BLOCK.gds``. The scripts share ``layout/kit.py``, which reads a schematic's devices,
+places PCell variants and draws contacts, vias, ties and labels. Each script places its own devices
+and runs its own wires on fixed tracks.
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Extracted wiring (fF)
+   * - tiq_array
+     - 136.0 x 23.7
+     - 3222
+     - 350
+   * - tiq_latch
+     - 8.0 x 8.2
+     - 65 (982 for the row of fifteen)
+     - 8.8
+   * - tiq_encoder
+     - 135.5 x 9.0
+     - 1219
+     - 127
+   * - tiq_clkbuf
+     - 28.8 x 12.3
+     - 354
+     - 40
+   * - tiq_sample
+     - 159.9 x 108.7
+     - 17,385 (switch section 21.9 x 24.8, bank 136.0 x 108.7)
+     - 136
+
+Array
+   The seventeen columns (a dummy, channels 1 to 15, a dummy) stand 8 um apart in one orientation
+   along a single vh bus on Metal1, the pMOS half mirrored over the nMOS half. Each half has one row
+   of first-inverter devices at its outer edge and one row of gating, keeper, second-inverter and
+   booster devices beside the bus, so o1, o2, tb and t each cross the bus once on a short Metal3
+   wire of their own. en and en_b run on Metal4 rails, and t and tb leave on Metal3 at the nMOS
+   edge, at 7.0 and 5.2 um into each column. The wiring adds 1.8 fF to each o1, with 0.24 fF from o1
+   to o2.
+
+Latch
+   The latch is one channel wide, so fifteen copies abut under the array at its pitch and t and tb
+   run straight down into d and db at 7.0 and 5.2 um. q and qb leave the bottom edge on Metal3 at
+   1.0 and 3.0 um. The half of q is on the left and the half of qb is its mirror, and the two data
+   devices share their vss source in the middle. en runs on a Metal2 rail and vdd and vss on Metal1
+   rails across the whole cell, so abutted copies join them, and the n tie's well and buried layer
+   reach both side edges, so neighbouring copies merge them. Three abutted copies, and the array
+   over a row of fifteen, were DRC clean in the kit's deck in runs by hand outside CI.
+
+Encoder
+   The encoder spans the array's 136 um under the latch row, one row of cells with the pMOS above
+   the nMOS. In each multiplexer the zero and one devices share a diffusion strip. The first-level
+   multiplexers, and one of each group that shares a select, sit on the columns of their select's
+   latch, so those inputs run straight down to the gates. Seven Metal2 tracks above the cells carry
+   the selects and the tree's inner nets (q4 runs 36.5 um and q12 30.5 um, since each is also a data
+   input of the b2 multiplexer), and Metal3 carries every vertical wire. b3, b0, b1 and b2 leave the
+   bottom edge on Metal3 at 55.1, 59.6, 73.6 and 77.6 um. The odd qb inputs, which the encoder does
+   not use, are labelled stubs at the top edge.
+
+Clock buffer
+   Thirteen columns, each an nMOS under a pMOS, stand in the order of the signal: smp_c, the two
+   stages of smp_t, the three stages of en_b, the two of en, the delay stage and its gate capacitor,
+   and the three stages of en_w. Each column joins its gates on the left and its drains on a Metal1
+   bar between the rows, and each net runs on one of seven Metal3 tracks. smp and stb enter at the
+   left edge, and smp_t, smp_c, en, en_b and en_w leave at the right edge.
+
+Sample switch and hold capacitor
+   The switch section holds five columns of the wide switch's enable logic, then the switch pair,
+   its half-size dummies, the wide switch and its half-size dummies, each a pMOS over an nMOS in
+   one orientation. The five 4 pF plates lie to its right as one bank 136 um wide, each 132.4 um by
+   20.14 um, stacked 1.7 um apart on one Metal5 sheet on vss (the kit's cmim PCell draws TopMetal1
+   to the plate's edge, and TM1.b asks 1.64 um). Their top plates join on the left through a
+   TopMetal1 spine, which a via stack from the switch section feeds, so vh is on one side. Nothing
+   below Metal5 lies inside the bank, so it can lie over the array and the latch row. vh leaves on
+   a Metal1 stub at the bank's left edge, where the array's bus will meet it, and vin, smp_t, smp_c
+   and fast enter at the left edge on Metal2.
 
 .. image:: tiq_array_layout.png
    :alt: tiq_array layout
 
-The drawn array is DRC clean in the kit's KLayout deck and matches its schematic in LVS
-(``signoff/tiq_array.toml``). ``layout/rules.py`` measures two of the kit's rules on it as well:
-LU.b, where every part of an N+ area must lie within 20 um of a substrate tie, and the wide-metal
-spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR.
+.. image:: tiq_latch_layout.png
+   :alt: tiq_latch layout
+
+.. image:: tiq_encoder_layout.png
+   :alt: tiq_encoder layout
+
+.. image:: tiq_clkbuf_layout.png
+   :alt: tiq_clkbuf layout
+
+.. image:: tiq_sample_layout.png
+   :alt: tiq_sample layout
+
+Each block is DRC clean in the kit's KLayout deck and matches its schematic in LVS in its own
+configuration, ``signoff/BLOCK.toml``, of kind analog at the specification's five corners.
+``layout/rules.py`` measures two of the kit's rules on each block as well: LU.b, where every part of
+an N+ area must lie within 20 um of a substrate tie, and the wide-metal spacing rules M1.e, M1.f,
+M2.e to M5.e, M2.f to M5.f and TM2.bR. The converter's configurations simulate every block from its
+extraction.
+
+Each block's configuration holds one row of the project's own on that block alone, on its
+extracted netlist. The latch is written both ways and then held for 10 us against the other answer.
+The encoder walks all sixteen codes up and down and every pair of codes that flips all four bits,
+each code step driven through inverters of the latch's output size into 12 fF on each output. The
+clock buffer drives the loads that the array, the latch row and the switch present (100 fF on en,
+150 fF on en_b, 55 fF on en_w, 30 fF on smp_t and smp_c). Its row bounds en_w's delay after en from
+below by 10 ns, under the 11.1 ns at which the same-side decision cases at the crossings moved no
+latch (Crossings document), and from above by 25 ns, so that a code is written well within the
+40 ns after the strobe's rise. The sample block tracks full-span steps at both rates and steps onto 0.55 V at
+1 MS/s, where both devices of the switch are weakest, through 1 kohm into the hold capacitor and
+1.5 pF for the array's bus.
+
+.. list-table:: Rows of the drawn blocks, each on its own extraction
+   :header-rows: 1
+
+   * - Row (figure)
+     - Limit
+     - tt 1.2 V 27 C
+     - ss 1.08 V -40 C
+     - ff 1.32 V 85 C
+     - sf 1.32 V 85 C
+     - fs 1.08 V 85 C
+   * - latch_hold: outputs off their rail after a write or a hold (count)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - latch write time, en to the later output (ns)
+     - 
+     - 0.76
+     - 1.09
+     - 0.54
+     - 0.67
+     - 0.93
+   * - encoder_settle: worst code step to all outputs settled (ns)
+     - at most 3
+     - 0.75
+     - 1.32
+     - 0.51
+     - 0.63
+     - 0.96
+   * - clkbuf_en_w_delay: en_w's rise after en's (ns)
+     - 10 to 25
+     - 16.9
+     - 16.9
+     - 20.4
+     - 21.5
+     - 22.4
+   * - en_w's fall after en's (ns)
+     - 
+     - 1.92
+     - 3.28
+     - 1.17
+     - 1.34
+     - 2.22
+   * - en_b's edge after en's, at the rise and the fall (ps)
+     - 
+     - -2, 0
+     - 29, 30
+     - -3, -7
+     - 9, -14
+     - -9, 27
+   * - track_settling: largest \|vh - vin\| at the end of a track (mV)
+     - at most 1.5
+     - 0.0012
+     - 0.060
+     - 0.0022
+     - 0.0009
+     - 0.0019
+   * - hold capacitance on vh (pF)
+     - 
+     - 20.3
+     - 22.3
+     - 18.3
+     - 20.3
+     - 20.3
+
+The figures come from the same CI run as the converter's results below. The clock buffer's bench
+gives en_w's delays within 0.08 ns of those that the converter's decision bench printed at the same
+corners in that run. The sample block's worst track is the step onto 0.55 V at 1 MS/s at ss. With
+the wide switch held off, the pair alone left 2.86 mV (0.19 LSB) there, in a run by hand on the
+extracted block outside CI.
 
 Floor plan and wire loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The blocks other than the array are simulated from their schematics, with an estimate of the wire
-that the floor plan below gives each net between blocks and each long net inside them. An estimate
-is 0.2 fF per um of minimum-width wire on Metal1 to Metal4, plus about 0.3 fF for each via and
-branch. It covers only wire outside a drawn block, since the array's own vh bus and en and en_b
-rails are in its extraction. Each estimate is a capacitor to vss beside the instance that drives the
-net, in ``spice/tiq_adc.sp`` for the nets between blocks and in the block's own netlist for its
-inner nets, so it leaves with that block's netlist once the block is drawn.
+Each net between blocks carries an estimate of its wire from the floor plan below until the
+converter is drawn whole, at 0.2 fF per um of minimum-width wire on Metal1 to Metal4 plus about
+0.3 fF for each via and branch. An estimate covers only wire outside the drawn blocks, since each
+block's own wire is in its extraction, and it is a capacitor to vss beside the instance that drives
+the net in ``spice/tiq_adc.sp``. The latch row abuts the array above it and the encoder below it,
+and the sample block's vh stub meets the array's bus, so t, tb, q, qb and vh carry no estimate.
 
 .. code-block:: text
 
      ┌──────────────────────────────────────────────────────────┐
-     │  hold capacitor, five 51.6 um cap_cmim plates over the   │
-     │  array and the latch row (Metal5 plate on vss)           │
+     │  hold capacitor, five 4 pF cap_cmim plates 136 um wide   │
+     │  over the array and the latch row (Metal5 sheet on vss)  │
      │ ┌────────┐ ┌──────────────────────────────────────────┐  │
  vin─┤ │ switch │─┤ tiq_array, 17 columns at 8 um, 136 x 24 um │  │
  smp─┤ ├────────┤ ├──────────────────────────────────────────┤  │
@@ -284,74 +453,45 @@ inner nets, so it leaves with that block's netlist once the block is drawn.
      └──────────┬──────────────┬──┬──┬──┬──────────────────────┘
                fast           b0 b1 b2 b3      (vdd, vss on TopMetal2)
 
-.. list-table:: Wire estimates
+.. list-table:: Wire estimates between the drawn blocks
    :header-rows: 1
 
    * - Net
      - Route
      - Estimate (fF)
-   * - en_w
-     - clock buffer along the latch row, 125 um and fifteen branches
-     - 25
-   * - vh
-     - hold capacitor to the switch and the array's bus
-     - 20
-   * - b0 to b3
-     - encoder to the pins at the bottom edge
-     - 10 each
-   * - q8, qb8
-     - selects of three muxes and the b3 buffer, 60 um
-     - 15 each
-   * - q4, qb4, q12, qb12
-     - two selects and a data input, 40 um
-     - 10 each
-   * - q2, q6, q10, q14 and complements
-     - one select and a data input, 15 um
-     - 3 each
-   * - odd q and qb
-     - one data input, 8 um
-     - 2 each
-   * - t1 to t15, tb1 to tb15
-     - channel straight down to its latch, 6 um
-     - 1.5 each
    * - smp_t, smp_c
-     - clock buffer to the switch, 25 um
+     - clock buffer to the switch section's pins, 25 um
      - 6 each
+   * - en_w
+     - clock buffer to the first latch, 20 um (the row's own 120 um is in the latches' extraction)
+     - 4
    * - en, en_b
      - clock buffer to the array's rails
      - 3 each
    * - vin, fast, smp, stb
      - pins to the switch and the clock buffer
      - 3, 4, 2, 2
-   * - m0_low, m0_high, m1_low, m1_high
-     - inside the encoder, 30 um
-     - 6 each
-   * - m0_1, m0_5, m0_9, m0_13
-     - inside the encoder, 15 um
-     - 3 each
-   * - m0, m1, m2
-     - inside the encoder, to the output buffers
-     - 2 each
-   * - wide_t, wide_c
-     - inside the sample block, gate lines of the wide switch
-     - 4 each
+   * - b0 to b3
+     - encoder's bottom edge to the pins, 5 um
+     - 1 each
 
-The array, the latch row and the encoder with the switch and the clock buffer beside them take
-about 160 um by 50 um. The five plates of the hold capacitor alone take 13,300 um2, more than the
-aim of 10,000 um2 for the whole macro, so they set its size (about 160 um by 105 um with the plates
-in two rows) unless the capacitor shrinks.
+The drawn array, latch row and encoder stack to 136 um by 40.9 um. The clock buffer (28.8 um by
+12.3 um) and the switch section (21.9 um by 24.8 um) sit at their left. The hold capacitor's bank
+alone is 136 um by 108.7 um (14,800 um2), more than the aim of 10,000 um2 for the whole macro, so it
+sets the macro's size, about 160 um by 109 um, unless the capacitor shrinks.
 
 Results
 -------
 
-The figures come from the last run of ``bash .ci/run``, on the commit "Put the decision rows first
-among the project's rows, since sign-off starts its benches in the order of the rows, and record the
-CI runs' failures", in a fresh clone with an empty HOME on an 8-core machine. The converter's
-benches simulate the extracted array there, with the other blocks from their schematics and the wire
-estimates of the floor plan, since only the array is drawn. The figures with the array from its
-schematic, taken on earlier commits before the wire estimates, are not repeated here, and no run on
-this commit simulated the array from its schematic. The model's figures are its own, computed at
-each corner from its device runs, and its agreement is taken against the extracted bank.
+The figures come from the last run of ``bash .ci/run``, on the commit "Draw the latch, encoder,
+clock buffer and sample blocks with klayout.db scripts on one shared module, each with its own
+analog configuration and row, simulate every block extracted in the converter, and drop the wire
+estimates that the drawn blocks now carry", in a fresh clone with an empty HOME on an 8-core
+machine. The converter's benches simulate every block from its extraction there, with the estimates
+of the floor plan on the wire between the blocks. The figures with the blocks from their schematics,
+taken on earlier commits, are not repeated here, and no run on this commit simulated a block from
+its schematic. The model's figures are its own, computed at each corner from its device runs, and
+its agreement is taken against the extracted bank.
 
 .. list-table:: Results at the specification's corners
    :header-rows: 1
@@ -428,25 +568,25 @@ each corner from its device runs, and its agreement is taken against the extract
      - 0
    * - average power at 100 kS/s (uW)
      - at most 10 at tt
-     - 0.531
-     - 0.226
-     - 1.53
-     - 0.917
-     - 0.425
+     - 0.538
+     - 0.231
+     - 1.54
+     - 0.925
+     - 0.430
    * - charge per conversion (pC)
      - 
-     - 4.43
-     - 2.09
-     - 11.6
-     - 6.95
-     - 3.93
+     - 4.48
+     - 2.14
+     - 11.7
+     - 7.01
+     - 3.98
    * - decision time, 0.25 LSB overdrive (ns)
      - at most 40 at ss
-     - 16.7
-     - 24.7
-     - 20.1
-     - 21.0
-     - 22.1
+     - 18.3
+     - 24.8
+     - 21.4
+     - 22.6
+     - 24.2
    * - decision cases wrong at the strobe's fall, and at the capture edge
      - 0, 0 (the project's rows)
      - 0, 0
@@ -456,8 +596,8 @@ each corner from its device runs, and its agreement is taken against the extract
      - 0, 0
    * - held error, vin at sampling to vh at decision (LSB)
      - at most 0.1 (the project's row)
-     - 0.073
-     - 0.077
+     - 0.074
+     - 0.078
      - 0.075
      - 0.067
      - 0.065
@@ -470,25 +610,25 @@ each corner from its device runs, and its agreement is taken against the extract
      - 0
    * - kick on vh, decision bench (mV)
      - 
-     - 1.88
-     - 1.20
-     - 2.68
-     - 2.24
-     - 1.59
+     - 1.87
+     - 1.19
+     - 2.66
+     - 2.23
+     - 1.58
    * - en_w after en, at the rise and at the fall (ns)
      - 
-     - 15.4, 1.81
-     - 14.6, 3.14
-     - 19.1, 1.12
-     - 19.9, 1.29
-     - 20.4, 2.10
+     - 16.9, 1.93
+     - 17.0, 3.34
+     - 20.4, 1.19
+     - 21.5, 1.35
+     - 22.4, 2.24
    * - supply current, strobe low, both rates (uA)
      - at most 1 at ff (the project's row: every corner)
-     - 0.0137
-     - 0.00117
-     - 0.513
-     - 0.143
-     - 0.0997
+     - 0.0136
+     - 0.00116
+     - 0.511
+     - 0.142
+     - 0.0996
    * - latches off their rails after idle conversions
      - 0 (the project's row)
      - 0
@@ -512,11 +652,11 @@ each corner from its device runs, and its agreement is taken against the extract
      - 0, 0, 0
    * - co-simulation: power over nine conversions at 100 kS/s (uW)
      - 
-     - 0.553
-     - 0.248
+     - 0.559
+     - 0.253
      - 1.54
-     - 0.933
-     - 0.442
+     - 0.941
+     - 0.447
    * - model against transistors, largest threshold difference (LSB)
      - at most 0.2
      - 0.0093
@@ -540,10 +680,13 @@ each corner from its device runs, and its agreement is taken against the extract
      - 25.7
 
 Over 20 mismatch seeds at tt and at ss 1.08 V -40 C the bank had no missing code, and its largest
-\|DNL\| was 0.270 LSB at tt and 0.413 LSB at ss with the array extracted. The limit is 0.75 LSB.
+\|DNL\| was 0.210 LSB at tt and 0.371 LSB at ss with every block extracted. The limit is 0.75 LSB.
 The threshold model puts the largest threshold sigma from mismatch at 0.061 LSB at tt and
 0.098 LSB at ss, so the DNL of one code has a sigma of about 0.14 LSB at ss, and the largest of
-the 280 codes of 20 seeds is expected near 0.4 LSB, as the bank gave.
+the 280 codes of 20 seeds is expected near 0.4 LSB. The draws moved when the blocks were drawn,
+since a seed's draws fall on the devices in the order of the whole netlist. With the other blocks
+from their schematics, on the commits before, the same seed numbers gave 0.270 LSB at tt and
+0.413 LSB at ss.
 
 .. image:: dnl_seeds.png
    :alt: DNL of each code over the 20 mismatch seeds at tt and ss
@@ -561,7 +704,7 @@ integration over t has a noise bandwidth of 1/(2t), 45 MHz for 11 ns.
 1 MS/s
 ~~~~~~
 
-With fast high the converter ran 128 conversions at 1 MS/s at tt with the array extracted
+With fast high the converter ran 128 conversions at 1 MS/s at tt with every block extracted
 (``ramp_fast`` in the same CI run).
 
 .. list-table::
@@ -578,16 +721,16 @@ With fast high the converter ran 128 conversions at 1 MS/s at tt with the array 
      - 0
    * - average power (uW)
      - at most 60 (stretch)
-     - 5.33
+     - 5.41
    * - charge per conversion (pC)
      - 
-     - 4.44
+     - 4.51
    * - held error, vin at sampling to vh at decision (LSB)
      - 
-     - 0.071
+     - 0.073
    * - kick on vh (mV)
      - 
-     - 1.86
+     - 1.85
    * - latch moves
      - 
      - 0
@@ -731,41 +874,43 @@ times include the slowdown of a loaded machine. The co-simulation's time include
      - sf 1.32 V 85 C
      - fs 1.08 V 85 C
    * - ramp (min)
-     - 14.7 (0)
-     - 18.9 (0)
-     - 16.6 (0)
-     - 16.1 (0)
-     - 14.5 (0)
+     - 16.0 (0)
+     - 22.3 (0)
+     - 18.1 (0)
+     - 17.2 (0)
+     - 15.4 (0)
    * - decision (min)
-     - 10.4 (0)
-     - 13.1 (0)
-     - 11.3 (1)
-     - 10.8 (0)
-     - 10.1 (0)
+     - 10.6 (0)
+     - 15.1 (0)
+     - 11.0 (0)
+     - 10.9 (0)
+     - 9.1 (0)
    * - idle (min)
-     - 1.8 (1)
-     - 1.3 (0)
-     - 1.2 (0)
      - 1.0 (0)
-     - 0.9 (0)
+     - 1.8 (0)
+     - 1.7 (1)
+     - 1.2 (0)
+     - 1.1 (0)
    * - cosim (min)
      - 3.3 (0)
-     - 3.8 (0)
+     - 4.1 (0)
      - 3.1 (0)
-     - 3.0 (0)
-     - 2.9 (0)
+     - 3.2 (0)
+     - 3.2 (0)
    * - ramp_fast (min)
-     - 16.6 (1)
+     - 15.0 (0)
      - not run
      - not run
      - not run
      - not run
 
 The extra runs after a stop with "timestep too small" are given in parentheses. The bank, noise and
-model benches print no CPU time. In the same run the idle bench at the eight crossings took 8.8
-CPU-minutes in all. The whole run took 32.7 minutes: half a minute to build the venv, run the unit tests
-and draw the array, 29.6 minutes for the converter's specification rows and 2.6 minutes for its
-planted faults.
+model benches print no CPU time. In the same run the idle bench at the eight crossings took 9.9
+CPU-minutes in all. The whole run took 36.0 minutes: half a minute to build the venv, run the unit
+tests and draw the five blocks, 32.6 minutes for the converter's specification rows and 2.8 minutes for its planted faults.
+The four drawn blocks' configurations took under a minute each, beside the converter's. Against the
+run before the blocks were drawn, the ramp took 10% more CPU time over the five corners and the
+decision 2% more.
 
 Verification
 ------------
@@ -839,6 +984,23 @@ sequencer's inputs.
    * - array bank
      - the drawn array alone (``signoff/tiq_array.toml``), loaded by fifteen latches, strobe held on
      - dnl_max_lsb
+   * - latch
+     - the drawn latch alone (``signoff/tiq_latch.toml``), written 0, 1, 0 and 1 by 30 ns pulses of
+       en 10 us apart, d and db swapped 200 ns after each write, 5 fF on q and qb
+     - errors, write_ns
+   * - encoder
+     - the drawn encoder alone (``signoff/tiq_encoder.toml``), 64 code steps 5 ns apart through
+       inverters of the latch's output size, 12 fF on each output
+     - settle_ns, code_errors
+   * - clkbuf
+     - the drawn clock buffer alone (``signoff/tiq_clkbuf.toml``), two holds and strobes 1 us apart
+       into the converter's loads, judged the second time
+     - en_w_rise_ns, en_w_fall_ns, en_delay_ns, skew_rise_ns, skew_fall_ns, smp_delay_ns,
+       smp_skew_ns
+   * - sample
+     - the drawn sample block alone (``signoff/tiq_sample.toml``), steps of vin through 1 kohm at
+       the start of each track, 1.5 pF on vh, and a copy held open for .ac
+     - track_error_mv, hold_pf
 
 A threshold is the vin at which tk crosses vdd/2. One LSB is (T15 - T1)/14 at that corner and seed.
 A code error is a judged conversion (input at least 0.25 LSB from every threshold) whose code
@@ -893,19 +1055,19 @@ Open items
 The items below are open or were not run. ``signoff/pending`` lists the first, and ``make test``
 prints it.
 
-- The whole of CI took 32.7 minutes on 8 cores, over its aim of 30 minutes, after four recorded
-  attempts (``signoff/pending``), and 34.8 minutes with the same benches on a later commit. The co-simulation at the five corners, the wire estimates and the
-  idle window with fast high added CPU time, and the run is bound by the CPU time of ngspice at the
-  edges of each conversion, about 220 CPU-minutes in all.
+- The whole of CI took 36.0 minutes on 8 cores with every block extracted, over its aim of
+  30 minutes, after four recorded attempts to shorten it (``signoff/pending``). The co-simulation at
+  the five corners, the idle window with fast high and the extracted blocks added CPU time, and the
+  run is bound by the CPU time of ngspice at the edges of each conversion. The command benches'
+  ngspice took about 195 CPU-minutes, besides the bank, noise and model decks, which print none.
 - The decision cases at 1 MS/s and the same-side decision cases run outside CI, by ``make
   decision-extra`` and ``make crossings``, and the 1 MS/s ramp runs in CI at typical only.
-- At the crossings of the specification's ranges, only the idle rows (in CI) and the same-side
-  decision cases were run on the circuits with wire estimates. The bank, noise and decision figures
-  of the Crossings document are from an earlier commit, before the wide sample switch and the wire
-  estimates.
-- Among the analog blocks only the array is drawn. The clock buffer, the sample switch and hold
-  capacitor, the latches and the encoder are simulated from their schematics with the wire
-  estimates of the floor plan, and no layout joins them.
+- At the crossings of the specification's ranges, only the idle rows (in CI) were run with every
+  block extracted, and the same-side decision cases on the circuits with wire estimates before the
+  blocks were drawn. The bank, noise and decision figures of the Crossings document are from an
+  earlier commit, before the wide sample switch and the wire estimates.
+- Every block is drawn and simulated from its extraction, but no layout joins them, so the wire
+  between the blocks is still an estimate from the floor plan.
 - The five plates of the hold capacitor alone are larger than the aim of 10,000 um2 for the macro.
 - The transition noise is an estimate from .noise.
 - The threshold model's sigma is not compared with the spread of the 20 seeds, and the model

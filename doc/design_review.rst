@@ -253,7 +253,9 @@ reading its netlists, benches, model, logic and documents.
        that no netlist held.
      - serious (specification)
      - A floor plan in the datasheet, and an estimate from it on every net between blocks and every
-       long net inside the undrawn blocks, beside the instance that drives it.
+       long net inside the undrawn blocks, beside the instance that drives it. Once every block was
+       drawn, each block's own wire came from its extraction and only the nets between blocks kept
+       an estimate.
      - Every converter bench at every corner, in particular ``decision`` at ss (row
        ``decision_time``) and ``ramp`` at tt (row ``power``).
    * - 29

@@ -316,3 +316,56 @@ CI over its 30 minutes with the co-simulation
    the project's, started only after 22 minutes. With the decision rows first among the project's
    rows the run took 32.7 minutes, with 29.6 of them for the converter's rows. The CI time stays
    open.
+
+pSD between the clock buffer's pMOS
+   The clock buffer's pMOS columns stand 0.6 um apart, and each PCell's own pSD reaches 0.18 um past
+   its diffusion, which left 0.24 um between them against pSD.b's 0.31 um. One pSD strip now covers
+   the whole pMOS row. The shortest Metal3 track, en_w's stub to the edge, was also under the
+   minimum area (M3.d), and every track is now at least 0.75 um long.
+
+Latch ties at the cell's edges
+   The latch's n tie was first 0.5 um tall, which gave an nBuLay under 1 um wide (NBL.a), and inset
+   0.5 um from the sides, which left a 0.12 um Metal1 notch at a pMOS source (M1.b). Three abutted
+   copies then had their buried layers 0.12 um apart against NBL.b's 1.5 um. The n tie is now 1 um
+   tall and its well and buried layer reach both side edges, so neighbouring copies merge them.
+   With the array placed on top, the latch's p tie, 0.1 um under the top edge, stood 0.13 um from
+   the array's p tie (Act.b) with their pSD 0.07 um apart (pSD.b). The p tie now stops 0.18 um under
+   the edge, with a pSD strip up to it that merges with the array's.
+
+Hold capacitor plates too close
+   The plates were first 1.2 um apart. The kit's cmim PCell draws TopMetal1 out to the plate's edge,
+   so that left 1.18 um between the plates' TopMetal1 against TM1.b's 1.64 um. The plates now stand
+   1.7 um apart on one Metal5 sheet.
+
+Sample block's supplies cut off from their wells
+   The Metal1 that carries the tie rails to the sample block's left edge assumed that a tie's Metal1
+   starts 0.08 um inside it, as on a 1 um tie. On a long tie it starts 0.13 um (ptap1) or 0.22 um
+   (ntap1) inside, so the extension missed the rail, LVS found vdd and vss cut from their wells and
+   DRC found Metal1 slivers. The extension is now drawn from the tie's own Metal1.
+
+Sample block's settling row that did not bind
+   The first settling row judged full-span steps only. Each ends at 0.3 V or 0.95 V, where one
+   device of the switch is strong, so at ss it read 0.0002 mV with the wide switch held off. Steps
+   onto 0.55 V at 1 MS/s, where both devices are weakest, left 2.86 mV with the pair alone and
+   0.060 mV with the wide switch, and the row now takes the largest gap of both kinds. The first
+   deck also compared vh with the pin behind the 1 kohm, which shows only the switch's own drop,
+   and it now compares vh with the source.
+
+Encoder's tie and selects
+   A select's lower contact pad stood 0.175 um from the substrate tie's Metal1 (M1.b, 11 places),
+   and the tie moved down 0.1 um. The encoder's extracted wiring came to 127 fF against the 41 fF of
+   estimates that it replaced, mostly on the long tree nets (q4 15.5 fF, m0_high 12.8 fF, q12
+   12.6 fF), and it nearly doubled the settling time against the schematic without wire (ss 0.66 to
+   1.32 ns). With a 20 ps step the encoder's bench took 27 CPU-seconds a corner, and 100 ps gives the
+   same figure within 2 ps in 14.5.
+
+Stale measures in the latch's bench
+   When a write crossing was not found, the latch bench's measure kept the value of an earlier
+   measure of the same name, and the bench printed a write time of 1.2e9 ns. A test with a latch
+   whose outputs never move found it. Each crossing now starts at -1, and the write time is printed
+   only when every crossing was found.
+
+Planted fault after the layout module
+   After the shared layout module took over the array's contact drawing, the planted fault that
+   leaves channel 8's input gate contact out no longer applied to the array's script. The array keeps
+   its own contact lines and the patch was rewritten at their new place.

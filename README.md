@@ -8,7 +8,7 @@ set by the widths and lengths of its two devices, so the converter has no resist
 reference. Every inverter of the bank is gated by the strobe and draws current only during 50 ns of
 each conversion. A fast pin selects 1 MS/s. All devices are sg13_lv.
 
-The IP is the converter `tiq_adc` (hand-written SPICE in `spice/`, with its array drawn in
+The IP is the converter `tiq_adc` (hand-written SPICE in `spice/`, with every block drawn in
 `layout/`) and its 20 MHz sequencer and window watchdog `tiq_seq` (SystemVerilog in `rtl/`). The
 datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the design, the pins, the timing, the
 operating conditions, the threshold model and every result.
@@ -28,38 +28,52 @@ vin, fast ────────────────► ┌─────
 
 ## Results
 
-The figures come from the last run of `bash .ci/run`, on the commit "Put the decision rows first
-among the project's rows, since sign-off starts its benches in the order of the rows, and record the
-CI runs' failures", in a fresh clone with an empty HOME on an 8-core machine. The converter's
-benches simulate the extracted array with the other blocks from their schematics, each with the wire
-estimates of the floor plan in the datasheet. Each figure is the worst over the five corners of the
-specification (tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 85 C, sf 1.32 V 85 C, fs 1.08 V 85 C)
-unless the row names one. The datasheet gives each corner and the definitions.
+The figures come from the last run of `bash .ci/run`, on the commit "Draw the latch, encoder, clock
+buffer and sample blocks with klayout.db scripts on one shared module, each with its own analog
+configuration and row, simulate every block extracted in the converter, and drop the wire estimates
+that the drawn blocks now carry", in a fresh clone with an empty HOME on an 8-core machine. Every
+block is drawn, and the converter's benches simulate each from its extraction, with the estimates of
+the floor plan in the datasheet on the wire between the blocks. Each figure is the worst over the
+five corners of the specification (tt 1.2 V 27 C, ss 1.08 V -40 C, ff 1.32 V 85 C, sf 1.32 V 85 C,
+fs 1.08 V 85 C) unless the row names one. The datasheet gives each corner and the definitions.
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
 | thresholds (V) | 0.2 to 1.0 | 0.330 to 0.918 | fs, ff |
 | span T15 - T1 (V) | at least 0.25 at tt, 0.1 elsewhere | 0.355 at tt, 0.214 at least | ss |
 | missing codes, no mismatch and 20 mismatch seeds at tt and ss | 0 | 0 | every corner |
-| largest \|DNL\|, endpoint fit (LSB) | at most 0.75 | 0.050, and 0.270 over 20 seeds at tt (0.413 at ss) | fs, tt |
+| largest \|DNL\|, endpoint fit (LSB) | at most 0.75 | 0.050, and 0.210 over 20 seeds at tt (0.371 at ss) | fs, tt |
 | ramp of 128 conversions: code errors, sequence faults | 0 | 0 | every corner |
-| average power at 100 kS/s (uW) | at most 10 at tt | 0.531 at tt (4.43 pC a conversion), 1.53 at ff | tt |
-| decision time, 0.25 LSB overdrive (ns) | at most 40 at ss | 24.7 | ss |
+| average power at 100 kS/s (uW) | at most 10 at tt | 0.538 at tt (4.48 pC a conversion), 1.54 at ff | tt |
+| decision time, 0.25 LSB overdrive (ns) | at most 40 at ss | 24.8 | ss |
 | decision cases wrong at the strobe's fall or at the capture edge | 0 (the project's rows) | 0 | every corner |
-| held error, vin at sampling to vh at decision (LSB) | at most 0.1 (the project's row) | 0.077 | ss |
-| supply current, strobe low, fast low and high (uA) | at most 1 at ff | 0.513 | ff |
+| held error, vin at sampling to vh at decision (LSB) | at most 0.1 (the project's row) | 0.078 | ss |
+| supply current, strobe low, fast low and high (uA) | at most 1 at ff | 0.511 | ff |
 | transition noise, estimate from .noise to 50 MHz (LSB rms) | at most 0.1 | 0.0031 | fs |
 | converter with the sequencer's RTL: code, wake and sequence errors | 0 (the project's rows) | 0 | every corner |
 | model against transistors, largest threshold difference (LSB) | at most 0.2 | 0.016 | ss |
 | model SNDR, near-full-scale sine (dB) | at least 24 at tt (stretch) | 25.7 at tt, 25.3 at ss | tt |
-| 1 MS/s at tt: power (uW), sequence faults | at most 60, 0 (stretch) | 5.33, 0 | tt |
+| 1 MS/s at tt: power (uW), sequence faults | at most 60, 0 (stretch) | 5.41, 0 | tt |
 | sequencer testbench failures, unknown outputs after reset | 0 | 0 of 4,752,920 checks, 0 | |
 | sequencer after the flow: setup and hold slack (ns), routing violations | at least 0, 0 | 9.65 and 0.096, 0 | slow and fast Liberty, 5% derate |
 
-Outside CI, the decision cases at 1 MS/s gave 24.7 ns at ss with no wrong code, the same-side
-decision cases no wrong code at the five corners and eight crossings, and the settling bench a
-largest source resistance of 33 kohm at 100 kS/s and 3.9 kohm at 1 MS/s for 0.1 LSB of settling
-(the datasheet and the Crossings document give the runs).
+Each drawn block has a row of the project's own on its extraction alone, in its own configuration:
+
+| Block | Row | Limit | Result | Where |
+|---|---|---|---|---|
+| tiq_array | largest \|DNL\| of the array alone (LSB) | at most 0.75 | 0.050 | fs |
+| tiq_latch | outputs off their rail after a write of either value or a 10 us hold | 0 | 0 | every corner |
+| tiq_encoder | worst code step to all four outputs settled (ns) | at most 3 | 1.32 | ss |
+| tiq_clkbuf | en_w's rise after en's (ns) | 10 to 25 | 16.9 to 22.4 | tt, fs |
+| tiq_sample | largest \|vh - vin\| at the end of a track through 1 kohm (mV) | at most 1.5 | 0.060 | ss |
+
+The blocks take 3222 um2 (array), 65 um2 a latch, 1219 um2 (encoder), 354 um2 (clock buffer) and
+17,385 um2 (switch and hold capacitor, whose bank of five plates alone takes 14,800 um2).
+
+Outside CI, on commits before the blocks were drawn, the decision cases at 1 MS/s gave 24.7 ns at ss
+with no wrong code, the same-side decision cases no wrong code at the five corners and eight
+crossings, and the settling bench a largest source resistance of 33 kohm at 100 kS/s and 3.9 kohm
+at 1 MS/s for 0.1 LSB of settling (the datasheet and the Crossings document give the runs).
 
 The last line of each configuration's run was:
 
@@ -67,14 +81,15 @@ The last line of each configuration's run was:
 |---|---|
 | signoff/tiq_adc.toml | `SIGNOFF PASS tiq_adc` |
 | signoff/tiq_array.toml | `SIGNOFF PASS tiq_array` |
+| signoff/tiq_latch.toml | `SIGNOFF PASS tiq_latch` |
+| signoff/tiq_encoder.toml | `SIGNOFF PASS tiq_encoder` |
+| signoff/tiq_clkbuf.toml | `SIGNOFF PASS tiq_clkbuf` |
+| signoff/tiq_sample.toml | `SIGNOFF PASS tiq_sample` |
 | signoff/tiq_crossings.toml | `SIGNOFF PASS tiq_crossings` |
 
-Only `SIGNOFF PASS` is signed off. Every row of the three configurations was met in that run, the
-four planted faults were caught, and the run took 32.7 minutes on 8 cores, over the aim of
-30 minutes (see Open items). A run on the later commit "Run the decision cases outside CI and the
-settling bench through one recipe, the settling bench still one ngspice at a time", whose benches
-are the same, gave the same figures and last lines in 34.8 minutes, with each command bench taking
-up to 8% more CPU time on the same machine.
+Only `SIGNOFF PASS` is signed off. Every row of the seven configurations was met in that run, the
+four planted faults were caught, and the run took 36.0 minutes on 8 cores, over the aim of
+30 minutes (see Open items).
 
 ## Use
 
@@ -104,7 +119,7 @@ make -j2 crossings        # the shortest benches at the crossings of the specifi
 make -j2 decision-extra   # decision cases after a conversion on the same side at the five corners,
                           # and the decision cases at 1 MS/s at ss 1.08 V -40 C and ff 1.32 V 85 C
 make settling     # track settling and the largest source resistance at both rates, five corners
-make layout-plot  # redraws doc/tiq_array_layout.png
+make layout-plot  # redraws the blocks' layout pictures in doc/
 make plots SIGNOFF_SPEC=DIR  # redraws the datasheet's curves from a sign-off run's spec folder
 ```
 
@@ -119,11 +134,11 @@ before it starts.
 | Path | Contents |
 |---|---|
 | spice/ | the converter's blocks and its top level |
-| layout/ | the array's layout script, the project's own rule checks and the layout plot |
+| layout/ | each block's layout script, their shared module, the project's own rule checks and the layout plot |
 | rtl/ | the sequencer |
 | tb/ | the sequencer's testbench, reset test, converter model and co-simulation wrapper |
 | flow/ | the sequencer's OpenROAD flow configuration, constraints and script |
-| benches/ | the bank, array bank, idle and noise decks |
+| benches/ | the bank, array bank, idle and noise decks, and each drawn block's own deck |
 | tiqadc/ | the threshold model, measurement code, command benches and plots |
 | signoff/ | the configurations, the specification's limits and the pending list |
 | tests/ | unit tests, their inputs in tests/cases, planted faults in tests/faults |
@@ -131,12 +146,13 @@ before it starts.
 
 ## Open items
 
-`signoff/pending` lists what is not met yet, and `make test` prints it. Every row of the three
-configurations is met. The one item in the list is the time of CI: 32.7 minutes on 8 cores
-against an aim of 30, after three recorded attempts. The converter's transients are bound by
-ngspice's device loads at the strobe's and the clock's edges, and the co-simulation, the wire
-estimates and the idle window with fast high added CPU time. The datasheet's Open items section
-lists what was not run or not built, such as a layout of the blocks other than the array.
+`signoff/pending` lists what is not met yet, and `make test` prints it. Every row of the seven
+configurations is met. The one item in the list is the time of CI: 36.0 minutes on 8 cores with
+every block extracted, against an aim of 30, after four recorded attempts to shorten it. The
+converter's transients are bound by ngspice's device loads at the strobe's and the clock's edges, and
+the co-simulation, the idle window with fast high and the extracted blocks added CPU time. The
+datasheet's Open items section lists what was not run or not built, such as a layout that joins the
+blocks.
 
 A find outside the project: the kit's KLayout deck checks the wide-metal spacing with shielding.
 Where a wide region shares edges with the lines, KLayout can drop real pairs depending on the order
