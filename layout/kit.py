@@ -127,10 +127,10 @@ def boxes(cell, layer):
 class Pen:
     def __init__(self, cell, mirrored=False, x=0.0, y=0.0, axis=None):
         self.cell = cell
-        self.trans = db.DCplxTrans(1, 0, mirrored, x, y)
-
-        # a left-right mirror about the vertical line x = axis
-        if axis is not None:
+        if axis is None:
+            self.trans = db.DCplxTrans(1, 0, mirrored, x, y)
+        else:
+            # a left-right mirror about the vertical line x = axis
             self.trans = db.DCplxTrans(1, 180, True, 2 * axis, 0)
 
     def box(self, layer, x0, y0, x1, y1):
@@ -173,7 +173,7 @@ class Pen:
         self.square(CONT, x, y, 0.08)
         self.square(METAL1, x, y, 0.155)
 
-    def tie(self, tap, net, x, y, label_layer=METAL1):
+    def tie(self, tap, net, x, y):
         self.place(tap, x, y)
         frame = tap.dbbox()
-        self.label(label_layer, net, x + frame.center().x, y + frame.center().y)
+        self.label(METAL1, net, x + frame.center().x, y + frame.center().y)

@@ -71,18 +71,15 @@ class Encoder:
         self.cells = Cells(self.layout, self.library)
         self.pins = {}
 
-    def device(self, spec):
-        return self.cells(spec)
-
     def extent(self, spec, layer):
-        return self.device(spec).dbbox_per_layer(self.layout.layer(*layer))
+        return self.cells(spec).dbbox_per_layer(self.layout.layer(*layer))
 
     def height(self, spec):
         return self.extent(spec, ACTIV).height()
 
     def place(self, spec, x, above):
         # against the gap, strips and gate in the top cell's frame
-        cell = self.device(spec)
+        cell = self.cells(spec)
         y = GAP_MIDDLE + GAP_HALF if above else GAP_MIDDLE - GAP_HALF - self.height(spec)
         self.pen.place(cell, x, y)
         strips = [box.moved(x, y) for box in boxes(cell, METAL1)]
@@ -117,7 +114,7 @@ class Encoder:
         assert zero_p.w == one_p.w and zero_n.w == one_n.w
 
         # the zero and one devices of each row share the y strip
-        cell = self.device(zero_p)
+        cell = self.cells(zero_p)
         strips = boxes(cell, METAL1)
         step = strips[1].center().x - strips[0].center().x
         span = self.extent(zero_p, ACTIV).width() + step
@@ -145,7 +142,7 @@ class Encoder:
 
     def buffer(self, devices, nets, column, ties):
         pen = self.pen
-        origin = column - boxes(self.device(devices["xfirst_p"]), METAL1)[0].center().x
+        origin = column - boxes(self.cells(devices["xfirst_p"]), METAL1)[0].center().x
         mid = GAP_MIDDLE
         stages = []
         for index, stage in enumerate(("first", "last")):
