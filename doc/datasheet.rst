@@ -1052,8 +1052,9 @@ Four planted faults, each a patch that sign-off applies to a copy, must be caugh
 Open items
 ----------
 
-The items below are open or were not run. ``signoff/pending`` lists the first, and ``make test``
-prints it.
+The items below are open or were not run. ``signoff/pending`` lists the first, with the parts not
+built yet (the converter drawn whole, its views, the model's sigma row and the trim), and ``make
+test`` prints it.
 
 - The whole of CI took 36.0 minutes on 8 cores with every block extracted, over its aim of
   30 minutes, after four recorded attempts to shorten it (``signoff/pending``). The co-simulation at

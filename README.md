@@ -147,8 +147,10 @@ before it starts.
 ## Open items
 
 `signoff/pending` lists what is not met yet, and `make test` prints it. Every row of the seven
-configurations is met. The one item in the list is the time of CI: 36.0 minutes on 8 cores with
-every block extracted, against an aim of 30, after four recorded attempts to shorten it. The
+configurations is met. The one figure in the list is the time of CI: 36.0 minutes on 8 cores with
+every block extracted, against an aim of 30, after four recorded attempts to shorten it. The list
+also names the parts not built yet: the converter drawn whole with its configuration, its views, its
+planted layout fault, the threshold model's sigma row and the trim. The
 converter's transients are bound by ngspice's device loads at the strobe's and the clock's edges, and
 the co-simulation, the idle window with fast high and the extracted blocks added CPU time. The
 datasheet's Open items section lists what was not run or not built, such as a layout that joins the
