@@ -7,10 +7,12 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := tiq_array tiq_latch tiq_encoder tiq_clkbuf tiq_sample
-GDS := $(BLOCKS:%=build/gds/%.gds)
+# the blocks, then the converter drawn whole from them, and its LEF abstract
+GDS := $(BLOCKS:%=build/gds/%.gds) build/gds/tiq_adc.gds
+LEF := build/lef/tiq_adc.lef
 
 .PHONY: all test tools unit rules signoff ramp layout layout-plot crossings decision-extra settling flow \
-	cosim logic thresholds plots clean FORCE
+	cosim logic thresholds plots schematic-figures clean FORCE
 
 all: build/ramp_codes.png
 
@@ -33,7 +35,7 @@ $(VENV_READY): requirements.txt build/.debian
 
 # tools that the benches, the flow and sign-off call, and that no package here installs
 tools: $(VENV_READY)
-	@for tool in ngspice signoff make iverilog vvp yosys openroad; do \
+	@for tool in ngspice signoff make iverilog vvp yosys openroad xschem; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || \
@@ -66,22 +68,25 @@ signoff: layout tools
 	@status=0; $(MAKE) --no-print-directory -k -j$(words $(CONFIGS)) $(SIGNOFF_LOGS) || status=$$?; \
 	  cat $(SIGNOFF_LOGS); exit $$status
 
-# The three configurations share the machine's cores. ngspice took about a sixth more CPU time a
-# run with 16 processes on the 8 cores than with 10, so sign-off is held near 10: a command bench
-# runs two ngspice at a time, the converter's configuration five benches at a time, and the
-# crossings one.
+# The configurations share the machine's cores. ngspice took about a sixth more CPU time a run
+# with 16 processes on the 8 cores than with 10, so sign-off is held near 10: a command bench runs
+# two ngspice at a time, the converter's configuration five benches at a time, and the crossings
+# one. The macro's three benches run side by side, and the blocks' configurations take a minute.
 SIGNOFF_TIQ_JOBS ?= 2
 SIGNOFF_OPTIONS_tiq_adc = -j 5
 SIGNOFF_OPTIONS_tiq_crossings = -j 1
+SIGNOFF_OPTIONS_tiq_adc_macro = -j 3
 
 build/signoff-logs/%.log: FORCE
 	@TIQ_JOBS=$(SIGNOFF_TIQ_JOBS) signoff run $(SIGNOFF_OPTIONS_$*) signoff/$*.toml > $@ 2>&1
 
 FORCE:
 
-# the threshold table of the sequencer's testbench, from the threshold model at typical
+# the threshold table of the sequencer's testbench, from the threshold model at typical, and the
+# behavioural view's default table from it
 thresholds: $(VENV_READY)
 	$(PYTHON) -m tiqadc.bench_model --table tests/cases/thresholds_tt.txt
+	$(PYTHON) -m tiqadc.view_table
 
 # the sequencer's testbench and reset test in Icarus, logs in build/logic
 logic: $(VENV_READY)
@@ -96,10 +101,15 @@ flow: $(VENV_READY)
 cosim: $(VENV_READY)
 	$(PYTHON) -m tiqadc.cosim
 
-layout: $(GDS)
+layout: $(GDS) $(LEF)
 
 build/gds/%.gds: layout/%.py layout/kit.py spice/%.sp $(VENV_READY)
 	$(PYTHON) -m layout.$*
+
+build/gds/tiq_adc.gds: $(BLOCKS:%=build/gds/%.gds)
+
+build/lef/%.lef: build/gds/%.gds layout/lef.py
+	$(PYTHON) -m layout.lef $< $@
 
 # the datasheet's curves from the spec folder of a sign-off run of tiq_adc
 SIGNOFF_SPEC ?= build/signoff/tiq_adc/spec
@@ -108,7 +118,7 @@ plots: $(VENV_READY)
 	$(PYTHON) -m tiqadc.plot_ramp $(SIGNOFF_SPEC)/ramp/tt_1p20V_27C doc/ramp_codes.png
 
 layout-plot: $(GDS)
-	@for block in $(BLOCKS); do $(PYTHON) -m layout.plot build/gds/$$block.gds doc/$${block}_layout.png 900 || exit 1; done
+	@for block in $(BLOCKS) tiq_adc; do $(PYTHON) -m layout.plot build/gds/$$block.gds doc/$${block}_layout.png 900 || exit 1; done
 
 # each block's shortest benches at the ends of the specification's ranges that the corners leave
 # out, outside CI (make -j2 crossings runs two crossings at once)
@@ -148,6 +158,22 @@ build/extra/%.txt: $(GDS) tools
 	  $(EXTRA_JOBS_$(word 1,$(subst @, ,$*))) signoff sim signoff/tiq_adc.toml $$bench --corner $$corner \
 	    --samples 0 --out build/extra/$* > build/extra/$*.log 2>&1; status=$$?; \
 	  grep "^$$bench $$corner:" build/extra/$*.log > $@.part || echo "$$bench $$corner: no result" > $@.part; \
+	  mv $@.part $@; exit $$status
+
+# The converter's main figures with every block from its schematic and the top level's wire
+# estimates, at the corners of the macro's rows, for the datasheet's comparison with the extracted
+# blocks and the macro (make -j3 schematic-figures).
+SCHEMATIC_RUNS := ramp@tt_1p20V_27C decision@ss_1p08V_m40C idle@ff_1p32V_85C
+
+schematic-figures: $(SCHEMATIC_RUNS:%=build/schematic/%.txt)
+	@cat $^
+
+build/schematic/%.txt: tools
+	@mkdir -p build/schematic
+	@bench=$(word 1,$(subst @, ,$*)); corner=$(word 2,$(subst @, ,$*)); \
+	  signoff sim signoff/extra/tiq_adc_schematic.toml $$bench --corner $$corner --samples 0 \
+	    --out build/schematic/$* > build/schematic/$*.log 2>&1; status=$$?; \
+	  grep "^$$bench $$corner:" build/schematic/$*.log > $@.part || echo "$$bench $$corner: no result" > $@.part; \
 	  mv $@.part $@; exit $$status
 
 clean:

@@ -369,3 +369,28 @@ Planted fault after the layout module
    After the shared layout module took over the array's contact drawing, the planted fault that
    leaves channel 8's input gate contact out no longer applied to the array's script. The array keeps
    its own contact lines and the patch was rewritten at their new place.
+
+Via towers and rail joins of the converter drawn whole
+   The first towers from the supply straps placed their vias 0.4 um apart, which leaves 0.21 um
+   between them against the 0.22 um of V1.b to V4.b, and the 0.2 um wires that change layer at a
+   via left no end enclosure (M3.c1, M4.c1, V2.c1, V3.c1). The towers now place their vias 0.42 um
+   apart, and every turn has a 0.3 um pad on both metals. Joins that ended a few tens of nm away
+   from the rail ends that they met left notches under 0.18 um (M1.b), and each join is now flush
+   with the rail ends read from the blocks' layouts. The first joins also took the array's rail
+   ends in the sample block's frame, 2 um short of the array, so LVS found the array's vdd as a
+   net of its own. The encoder's and the latch row's ties left 1.1 um between their buried layers
+   (NBL.b asks 1.5 um), and one n well and buried layer now span the gap.
+
+Threshold sweep of the macro through the supply grid
+   The macro's benches feed its vdd pin through 5 ohm, and the DC sweep of the whole extracted
+   converter that finds the reference thresholds stopped at the first threshold with 'timestep too
+   small' on vdd, at tt and at ss. The sweep now holds the pin at the supply, and the grid acts in
+   the transients, where the strobe's current flows for 50 ns.
+
+Supply spikes at the strobe's edges
+   The floor plan put the droop during a strobe at 0.45 mV, from the strobe's 4.4 pC through 5 ohm.
+   On the macro at tt the mean over the strobe is 0.54 mV, but the pin falls 6.2 mV for about 1 ns
+   at each edge, while the clock buffer drives en and en_b. The 1.4 pF of decoupling beside the
+   clock buffer has a time constant of 7 ps with 5 ohm, so it does not hold the pin over a
+   nanosecond. The ramp and the decision cases on the macro gave no wrong code and no latch move
+   with them, and the ramp bench now prints the mean and the peak.

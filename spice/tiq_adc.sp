@@ -1,22 +1,13 @@
 * tiq_adc top level
 .subckt tiq_adc vin smp stb fast b0 b1 b2 b3 vdd vss
 
-* Wire loads are estimates from the floor plan at 0.2 fF/um plus about 0.3 fF for each via
-* and branch, on the wire between blocks only. Each sits beside the instance that drives its net.
+* The wire between the blocks is drawn in layout/tiq_adc.py. Simulations of this schematic add the
+* estimates of spice/tiq_adc_wires.sp, and the macro's own configuration takes its extraction.
 
 xclkbuf smp stb smp_t smp_c en en_b en_w vdd vss tiq_clkbuf
-cwire_smp smp vss 2f $ pin to the clock buffer, 10 um
-cwire_stb stb vss 2f
-cwire_smp_t smp_t vss 6f $ clock buffer to the switch block's pins, 25 um
-cwire_smp_c smp_c vss 6f
-cwire_en en vss 3f $ to the array's rails, whose own wire is in its extraction
-cwire_en_b en_b vss 3f
-cwire_en_w en_w vss 4f $ clock buffer to the first latch, whose row carries the other 120 um
 
 xsample vin vh smp_t smp_c fast vdd vss tiq_sample
-cwire_vin vin vss 3f $ pin to the switch, 10 um
-cwire_fast fast vss 4f $ bottom edge to the switch, 20 um
-* the switch block's vh stub meets the array's bus, so vh has no wire outside the blocks
+* the switch block's vh stub meets the array's bus
 
 xarray vh en en_b
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
@@ -46,9 +37,8 @@ xlatch15 t15 tb15 en_w q15 qb15 vdd vss tiq_latch
 xencoder q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
 + b0 b1 b2 b3 vdd vss tiq_encoder
-cwire_b0 b0 vss 1f $ encoder's edge to the pins, 5 um
-cwire_b1 b1 vss 1f
-cwire_b2 b2 vss 1f
-cwire_b3 b3 vss 1f
+
+* decoupling under the vdd strap, below the clock buffer
+xdecap vdd vss cap_cmim w=19.4u l=48u
 
 .ends tiq_adc

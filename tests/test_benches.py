@@ -214,6 +214,9 @@ class FakeSetup:
     def preamble(self, title):
         return title + "\n"
 
+    def supply(self, deck):
+        return deck
+
     def run(self, name, deck, minutes):
         self.decks.append(deck)
         if self.failures:

@@ -17,7 +17,7 @@ MINUTES = 15
 
 def main():
     setup = Setup("idle")
-    deck = converter.deck_body("idle.sp") + "\n.end\n"
+    deck = setup.supply(converter.deck_body("idle.sp")) + "\n.end\n"
     start = converter.children_cpu()
     log, stops = converter.run_until_done(setup, "idle", setup.preamble("* idle"), deck, RETRY_OPTIONS, MINUTES)
     for stop in stops:

@@ -202,7 +202,7 @@ def simulate(setup, name, segments, saves, minutes, gaps=None, rate=SLOW, warmed
         else:
             schedule = Schedule(list(segments[index]), rate, WARM_UP, dict((gaps or {}).get(index) or {}))
         data_file = f"{name}{index}.txt"
-        deck = bench(schedule, saves, data_file)
+        deck = setup.supply(bench(schedule, saves, data_file))
         title = setup.preamble(f"* {name}, segment {index}")
         log, stops = run_until_done(setup, f"{name}{index}", title, deck, RETRY_OPTIONS, minutes)
         again = len(stops)
@@ -289,12 +289,45 @@ def deck_body(name):
 
 
 def dc_thresholds(setup, minutes=10):
-    """The bank's DC thresholds: the bank deck, strobe held on, with this corner's header and cells.
+    """The bank's DC thresholds: a DC sweep with the strobe held on, with this corner's header and cells.
 
     A DC sweep of the whole converter failed to converge at ss, where a latch and the kit
-    flip-flops fold at a threshold, so the sweep runs on the bank alone.
+    flip-flops fold at a threshold, so the sweep runs on the bank alone, unless the converter is
+    one extracted netlist. Then it runs on the converter, whose channel outputs are its own nets.
+    The sweep holds the vdd pin at the supply: through the grid's resistance the sweep stopped at
+    the first threshold with 'timestep too small' on vdd, and the grid acts in the transients.
     """
-    log = setup.run("bank", setup.preamble("* bank sweep for the thresholds") + deck_body("bank.sp") + "\n.end\n", minutes)
-    data = measure.read_wrdata(setup.folder / "bank.txt", ["v-sweep", *CHANNELS])
+    if setup.whole:
+        deck, channels = whole_sweep(), [f"v(xdut.{name[2:-1]})" for name in CHANNELS]
+    else:
+        deck, channels = deck_body("bank.sp"), CHANNELS
+    log = setup.run("bank", setup.preamble("* bank sweep for the thresholds") + deck + "\n.end\n", minutes)
+    data = measure.read_wrdata(setup.folder / "bank.txt", ["v-sweep", *channels])
+    data.update({name: data[channel] for name, channel in zip(CHANNELS, channels)})
     print(post_bank.start_note(log, data, setup.vdd))
     return measure.thresholds(data["v-sweep"], [data[name] for name in CHANNELS], setup.vdd)
+
+
+def whole_sweep():
+    """The bank deck's sweep on the whole converter: track and strobe held on, the input through its source."""
+    channels = " ".join(f"v(xdut.t{k})" for k in range(1, measure.CHANNELS + 1))
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        "vsmp smp_in 0 {vdd}",
+        "vstb stb_in 0 {vdd}",
+        "xbuf_smp smp smp_in vdd_bench 0 sg13g2_buf_1",
+        "xbuf_stb stb stb_in vdd_bench 0 sg13g2_buf_1",
+        "vin vsrc 0 0",
+        f"rsrc vsrc vin {SOURCE_RESISTANCE}",
+        f"cpin vin 0 {PIN_CAPACITANCE}",
+        "xdut vin smp stb 0 b0 b1 b2 b3 vdd 0 tiq_adc",
+        ".dc vin 0 {0.9*vdd} 0.5m",
+        ".control",
+        f"save {channels}",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata bank.txt {channels}",
+        ".endc",
+    ])

@@ -419,6 +419,27 @@ def average_power(time, current, vdd, t_start, t_stop, period):
     return vdd * mean, mean * period
 
 
+def droop(time, supply, starts, stops):
+    """Largest peak and largest mean fall of the supply pin below its level at a window's start,
+    over the windows from each start to its stop."""
+    time = _scale("time", time)
+    supply = _series("supply", supply, 2)
+    _same_length("supply", supply, time)
+    starts, stops = _series("starts", starts), _series("stops", stops)
+    _same_length("stops", stops, starts)
+    peak = mean = 0.0
+    for start, stop in zip(starts, stops):
+        if stop <= start:
+            raise MeasureError(f"window {start:g} s to {stop:g} s is empty")
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError("droop window lies outside the simulated time")
+        grid, values = _window(time, supply, start, stop)
+        fall = values[0] - values
+        peak = max(peak, float(np.max(fall)))
+        mean = max(mean, float(np.sum(np.diff(grid) * (fall[1:] + fall[:-1]) / 2) / (stop - start)))
+    return peak, mean
+
+
 def kick(before, after):
     """Largest |after - before|, in the unit of the inputs."""
     before = _series("before", before)
