@@ -71,18 +71,14 @@ signoff: layout tools
 # The configurations share the machine's cores. ngspice took about a sixth more CPU time a run
 # with 16 processes on the 8 cores than with 10, so sign-off is held near 10: a command bench runs
 # two ngspice at a time, the converter's configuration five benches at a time, and the crossings
-# one. The converter's configuration holds the longest chain of benches, so the macro's and the
-# crossings' run at a lower priority and take the cores that it leaves. The blocks' configurations
-# take a minute each.
+# one. The macro's three benches run side by side, and the blocks' configurations take a minute.
 SIGNOFF_TIQ_JOBS ?= 2
 SIGNOFF_OPTIONS_tiq_adc = -j 5
 SIGNOFF_OPTIONS_tiq_crossings = -j 1
-SIGNOFF_OPTIONS_tiq_adc_macro = -j 2
-SIGNOFF_NICE_tiq_crossings = nice -n 10
-SIGNOFF_NICE_tiq_adc_macro = nice -n 10
+SIGNOFF_OPTIONS_tiq_adc_macro = -j 3
 
 build/signoff-logs/%.log: FORCE
-	@TIQ_JOBS=$(SIGNOFF_TIQ_JOBS) $(SIGNOFF_NICE_$*) signoff run $(SIGNOFF_OPTIONS_$*) signoff/$*.toml > $@ 2>&1
+	@TIQ_JOBS=$(SIGNOFF_TIQ_JOBS) signoff run $(SIGNOFF_OPTIONS_$*) signoff/$*.toml > $@ 2>&1
 
 FORCE:
 
