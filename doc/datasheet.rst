@@ -13,9 +13,10 @@ multiplexer encoder follow "TIQ Based Flash ADC" (International Journal of Innov
 Electrical, Electronics, Instrumentation and Control Engineering, vol. 13, issue 8, August 2025),
 sections IV.A to IV.C. Every device is sg13_lv.
 
-The IP is two parts. ``tiq_adc`` is the analog converter, hand-written SPICE in ``spice/``.
-``tiq_seq`` is its sequencer and window watchdog, synthesisable SystemVerilog in ``rtl/``, clocked
-at 20 MHz.
+The IP is two parts. ``tiq_adc`` is the analog converter, hand-written SPICE in ``spice/``, drawn
+whole as one macro by the scripts in ``layout/``, with its LEF abstract, a behavioural SystemVerilog
+model and an xschem symbol for the MCU's integration (see Views). ``tiq_seq`` is its sequencer and
+window watchdog, synthesisable SystemVerilog in ``rtl/``, clocked at 20 MHz.
 
 .. code-block:: text
 
@@ -423,75 +424,258 @@ latch (Crossings document), and from above by 25 ns, so that a code is written w
      - 20.3
 
 The figures come from the same CI run as the converter's results below. The clock buffer's bench
-gives en_w's delays within 0.08 ns of those that the converter's decision bench printed at the same
+gives en_w's delays within 0.09 ns of those that the converter's decision bench printed at the same
 corners in that run. The sample block's worst track is the step onto 0.55 V at 1 MS/s at ss. With
 the wide switch held off, the pair alone left 2.86 mV (0.19 LSB) there, in a run by hand on the
 extracted block outside CI.
 
+Converter drawn whole
+~~~~~~~~~~~~~~~~~~~~~
+
+``layout/tiq_adc.py`` places the five drawn blocks after the floor plan below and joins them with
+straight wires on fixed tracks. The sample block lies at the left, and its bank of plates covers
+the array, the latch row and the encoder, which use Metal1 to Metal4 only. The array sits where the
+block's vh stub meets its bus, the fifteen latches abut it under their channels' t and tb, and the
+encoder abuts the latch row under their q outputs, so none of these nets has a wire of its own.
+The clock buffer sits under the switch section. Its five outputs leave its right edge, each on a
+Metal3 riser of its own, and turn at their own heights: en and en_b onto Metal4, across to the gap
+between the switch section and the array and up to the left ends of the array's rails on its nMOS
+side, en_w onto Metal2 along the latch row's rail, and smp_t and smp_c onto Metal4 over the clock
+buffer and up a channel at the macro's left edge to the switch's pins. One n well and buried layer
+join the encoder's ties to the latch row's, since NBL.b asks 1.5 um between them.
+
+The supplies come down from two straps on TopMetal2, 5 um wide, that run the macro's height at its
+left edge (vdd at x = 1 to 6 um, vss at 8.5 to 13.5 um). Six via towers drop from them onto the
+blocks' rail ends, which Metal1 joins link: vdd to the switch section's tie (which feeds the array's
+through a Metal1 bridge), to the latch row and the encoder, and to the clock buffer; vss to the
+Metal5 strip that joins the switch's tie to the bank's Metal5 sheet, to the encoder and to the
+clock buffer. The latch row's vss and the array's tie join the switch's on Metal1. A 19.4 um by
+48 um cap_cmim plate under the clock buffer decouples vdd from vss (1.4 pF at typical), with its
+top plate on the vdd strap through TopVia2 and its bottom plate on the bank's Metal5 sheet.
+
+.. list-table:: Pins of the macro
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position (um)
+   * - vin
+     - Metal2
+     - left
+     - y = 96.46
+   * - fast
+     - Metal2
+     - left
+     - y = 84.86
+   * - smp, stb
+     - Metal3
+     - left
+     - y = 55.9, 56.4
+   * - b3, b0, b1, b2
+     - Metal3
+     - bottom
+     - x = 81.05, 85.55, 99.55, 103.55
+   * - vdd, vss
+     - TopMetal2
+     - bottom and top
+     - x = 1.0 to 6.0, 8.5 to 13.5
+
+The macro is 161.95 um by 108.7 um, 17,604 um2, against an aim of 10,000 um2. The hold capacitor
+sets that size: its 20 pF of cap_cmim at 1.5 fF/um2 take 13,300 um2 of plate and 14,800 um2 as
+drawn, so the aim cannot be met without a smaller capacitor, which the held-error and kick budgets
+do not allow. The rest of the core lies under the bank, and the left column holds the switch
+section, the clock buffer and the decoupling plate.
+
+``signoff/tiq_adc_macro.toml`` of kind analog takes ``tiq_adc`` as its one cell: DRC in the kit's
+deck, LVS against the top level and the five blocks' schematics in ``spice/``, and the flat
+extraction, which carries every wire between the blocks (982.7 fF of wiring in all, against 785 fF
+in the five blocks' own extractions). Its rows are the specification's on the whole converter
+(decision time at ss, the ramp's code errors and power at tt, idle current at ff), from the
+converter's own benches at the corners that these rows name. The benches find ``tiq_adc`` defined
+in the netlist and then feed the vdd pin through 5 ohm of supply grid and bond, and take the
+thresholds that judge the codes from a DC sweep of the whole extracted converter with the pin held
+at the supply (through the grid that sweep stopped at the first threshold). ``layout/rules.py``
+measures LU.b and the wide-metal rules on the macro too. A planted fault in the top-level script, a
+tower that starts on Metal2 and so leaves its Via1 out, cuts the latch row and the encoder off the
+vdd strap, and LVS fails on it.
+
+.. image:: tiq_adc_layout.png
+   :alt: tiq_adc layout
+
 Floor plan and wire loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each net between blocks carries an estimate of its wire from the floor plan below until the
-converter is drawn whole, at 0.2 fF per um of minimum-width wire on Metal1 to Metal4 plus about
-0.3 fF for each via and branch. An estimate covers only wire outside the drawn blocks, since each
-block's own wire is in its extraction, and it is a capacitor to vss beside the instance that drives
-the net in ``spice/tiq_adc.sp``. The latch row abuts the array above it and the encoder below it,
-and the sample block's vh stub meets the array's bus, so t, tb, q, qb and vh carry no estimate.
+The converter is drawn whole (see Converter drawn whole above), and the macro's configuration
+simulates its flat extraction, which carries every wire between the blocks. The converter's other
+configurations simulate each block from its own extraction under the top level's schematic, and
+there each net between blocks carries an estimate of its drawn route from ``layout/tiq_adc.py``,
+at 0.2 fF per um of minimum-width wire on Metal1 to Metal4 plus about 0.3 fF for each via and
+branch. The estimates are capacitors to vss in ``spice/tiq_adc_wires.sp``, which the benches add
+inside the top level's subcircuit, so ``spice/tiq_adc.sp`` itself holds only the blocks and the
+decoupling plate and serves as the LVS source of the macro. t, tb, q, qb and vh carry no estimate,
+since the blocks that they join abut.
 
 .. code-block:: text
 
-     ┌──────────────────────────────────────────────────────────┐
-     │  hold capacitor, five 4 pF cap_cmim plates 136 um wide   │
-     │  over the array and the latch row (Metal5 sheet on vss)  │
-     │ ┌────────┐ ┌──────────────────────────────────────────┐  │
- vin─┤ │ switch │─┤ tiq_array, 17 columns at 8 um, 136 x 24 um │  │
- smp─┤ ├────────┤ ├──────────────────────────────────────────┤  │
- stb─┤ │ clock  │─┤ 15 latches at 8 um, en_w along the row     │  │
-     │ │ buffer │ ├──────────────────────────────────────────┤  │
-     │ └────────┘ │ encoder, 14 muxes and 4 output buffers   │  │
-     │            └──────────────────────────────────────────┘  │
-     └──────────┬──────────────┬──┬──┬──┬──────────────────────┘
-               fast           b0 b1 b2 b3      (vdd, vss on TopMetal2)
+     ┌───┬───────────┬──────────────────────────────────────────────────┐
+     │ c │  switch   │ hold capacitor: five 4 pF cap_cmim plates,       │
+ vin─┤ h │  section  │ 136 um wide, over the array, the latch row and   │
+     │ a │           │ the encoder (Metal5 sheet on vss)                │
+fast─┤ n │           │ ┌──────────────────────────────────────────────┐ │
+     │ n │           │ │ tiq_array, 17 columns at 8 um, 136 x 24 um   │ │
+     │ e ├───────────┤ ├──────────────────────────────────────────────┤ │
+     │ l │  routing  │ │ 15 latches at 8 um, en_w along the row       │ │
+     │   │           │ ├──────────────────────────────────────────────┤ │
+     │   ├───────────┤ │ encoder, 14 muxes and 4 output buffers       │ │
+ smp─┤   │  clock    │ └──────────────────────────────────────────────┘ │
+ stb─┤   │  buffer   │                                                  │
+     │   ├───────────┤                                                  │
+     │   │ decoupling│                                                  │
+     │   │ plate     │                                                  │
+     └─┬─┴──┬────────┴────────────────┬──┬──┬──┬────────────────────────┘
+      vdd  vss                        b3 b0 b1 b2
+   (TopMetal2 straps down the left column, pins at the bottom and top edges)
 
-.. list-table:: Wire estimates between the drawn blocks
+.. list-table:: Wire estimates between the blocks, for the schematic top level
    :header-rows: 1
 
    * - Net
-     - Route
+     - Drawn route
      - Estimate (fF)
    * - smp_t, smp_c
-     - clock buffer to the switch section's pins, 25 um
-     - 6 each
-   * - en_w
-     - clock buffer to the first latch, 20 um (the row's own 120 um is in the latches' extraction)
-     - 4
+     - clock buffer, over it on Metal4 and up the left channel to the switch's pins, 80 um
+     - 17 each
    * - en, en_b
-     - clock buffer to the array's rails
-     - 3 each
+     - clock buffer up the gap between the switch and the array to the ends of the array's rails,
+       47 um and 41 um
+     - 10, 9
+   * - en_w
+     - clock buffer to the latch row's rail, 28 um (the row's own 120 um is in the latches'
+       extraction)
+     - 6
    * - vin, fast, smp, stb
-     - pins to the switch and the clock buffer
-     - 3, 4, 2, 2
-   * - b0 to b3
-     - encoder's bottom edge to the pins, 5 um
+     - left edge to the switch and the clock buffer, 3 um
      - 1 each
+   * - b0 to b3
+     - encoder down to the bottom edge under the hold capacitor, 68 um
+     - 14 each
 
-The drawn array, latch row and encoder stack to 136 um by 40.9 um. The clock buffer (28.8 um by
-12.3 um) and the switch section (21.9 um by 24.8 um) sit at their left. The hold capacitor's bank
-alone is 136 um by 108.7 um (14,800 um2), more than the aim of 10,000 um2 for the whole macro, so it
-sets the macro's size, about 160 um by 109 um, unless the capacitor shrinks.
+On the flat extraction these nets carry, with the blocks' own wire on them, 31 fF (smp_t), 33 fF
+(smp_c), 121 fF (en), 120 fF (en_b), 34 fF (en_w), 16 fF (vin) and 8 fF on each of b0 to b3, whose
+Metal3 runs under the Metal5 sheet couple less than the estimate assumes.
+
+Views
+-----
+
+``make layout`` also writes the macro's LEF abstract, ``build/lef/tiq_adc.lef``, from its GDS by
+``layout/lef.py``: the macro's size (161.95 um by 108.7 um, class BLOCK), each pin on its own metal
+with its direction and use, the gate area that each digital input reaches for antenna checks (smp
+and stb 0.39 um2, fast 0.117 um2), and every other piece of metal as an obstruction on its layer.
+The macro's configuration names it, and sign-off checks its size, its pins and that it covers every
+piece of metal. Neither the GDS nor the LEF is committed.
+
+.. list-table:: Pins in the LEF
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - vin
+     - input
+     - analog
+   * - smp, stb, fast
+     - input
+     - signal
+   * - b0 to b3
+     - output
+     - signal
+   * - vdd
+     - inout
+     - power
+   * - vss
+     - inout
+     - ground
+
+``views/tiq_adc.sv`` is a behavioural model of ``tiq_adc`` in SystemVerilog for an MCU's own
+verification, with the macro's pins in the order of the SPICE subcircuit. vin is a real in volts,
+and vdd and vss are wires. The input is held at the fall of smp, and the code, the number of
+thresholds below the held value, is on b3 to b0 from 40 ns after the rise of stb until the next
+rise of stb. The outputs are unknown in between, from time 0 until the first conversion, and
+whenever vdd is not 1 or vss is not 0. A code needs both supplies good at the hold and over the
+first 40 ns of the strobe, smp low and stb high over those 40 ns, and no change of fast since the
+hold. The thresholds are the threshold model's at typical, from ``views/tiq_adc_thresholds.svh``
+(written by ``python3 -m tiqadc.view_table``, which ``make thresholds`` runs), and the plusarg
+``+tiq_adc_thresholds=FILE`` replaces them with a table of fifteen values in volts. Compile it with
+``-I views``. The ramp bench at tt runs the model in Icarus on the same sampled input levels with
+that run's own DC thresholds, and the project's row ``view_code_errors`` holds the judged
+conversions on which the model and the transistors differ at zero.
+
+``views/tiq_adc.sym`` is an xschem symbol of ``tiq_adc`` with the pins in the order of the Pins
+table (vin, smp, stb and fast on the left, b3 to b0 on the right, vdd on top and vss at the
+bottom), which netlists in the subcircuit's port order. ``views/tiq_adc_example.sch`` places it
+with the benches' source: vin through 1 kohm with 1 pF on the pin, and vdd through 5 ohm of grid.
+``views/plot_symbol.py`` draws the picture below from the symbol file.
+
+.. image:: tiq_adc_symbol.png
+   :alt: xschem symbol of tiq_adc
 
 Results
 -------
 
-The figures come from the last run of ``bash .ci/run``, on the commit "Draw the latch, encoder,
-clock buffer and sample blocks with klayout.db scripts on one shared module, each with its own
-analog configuration and row, simulate every block extracted in the converter, and drop the wire
-estimates that the drawn blocks now carry", in a fresh clone with an empty HOME on an 8-core
-machine. The converter's benches simulate every block from its extraction there, with the estimates
-of the floor plan on the wire between the blocks. The figures with the blocks from their schematics,
-taken on earlier commits, are not repeated here, and no run on this commit simulated a block from
-its schematic. The model's figures are its own, computed at each corner from its device runs, and
-its agreement is taken against the extracted bank.
+The figures come from the last run of ``bash .ci/run``, on the commit "Draw the converter whole
+from its blocks with supply straps, towers and decoupling, sign it off extracted flat in its own
+configuration with the supply fed through the grid, and write its LEF abstract, behavioural
+SystemVerilog view and xschem symbol", in a fresh clone with an empty HOME on an 8-core machine.
+The table below is the converter's configuration, which simulates every block from its own
+extraction under the top level's schematic with the wire estimates of the drawn routes. The model's
+figures are its own, computed at each corner from its device runs, and its agreement is taken
+against the extracted bank.
+
+The rows that the specification names for the converter drawn whole were run three ways: with
+every block from its schematic and the wire estimates (``make -j3 schematic-figures``, on the
+sources of the same commit, outside CI), with every block extracted (the converter's configuration
+in that CI run), and on the flat extraction of the whole macro with its supply through 5 ohm of
+grid (``signoff/tiq_adc_macro.toml`` in that CI run). The macro's configuration runs only these
+rows, at the corners that they name, and the other figures of this section were not run on the
+schematic or on the whole macro.
+
+.. list-table:: The whole converter's rows, three ways
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Blocks from schematics
+     - Blocks extracted
+     - Macro extracted whole
+   * - decision time at ss 1.08 V -40 C, 0.25 LSB overdrive (ns)
+     - at most 40
+     - 21.3
+     - 24.9
+     - 24.0
+   * - ramp code errors at tt
+     - 0
+     - 0
+     - 0
+     - 0
+   * - average power at tt, 100 kS/s (uW)
+     - at most 10
+     - 0.495
+     - 0.543
+     - 0.551
+   * - supply current at ff 1.32 V 85 C, strobe low (uA)
+     - at most 1
+     - 0.514
+     - 0.511
+     - 0.511
+
+On the macro the vdd pin falls 0.54 mV on average over a strobe at tt, and 6.2 mV at its deepest, in
+spikes of about 1 ns at the strobe's edges while the clock buffer drives en and en_b (the ramp's
+``droop_mv`` and ``droop_peak_mv``). The decoupling plate's 1.4 pF has a time constant of 7 ps
+with the 5 ohm of grid, so it does not hold the pin over those spikes, and an integrator's own
+decoupling at the macro's pins sets their depth. The ramp and the decision cases on the macro gave
+no wrong code and no latch move with them. The decision time at ss is 0.9 ns shorter on the macro
+than with the blocks extracted under the estimates, and the difference was not traced to a net.
 
 .. list-table:: Results at the specification's corners
    :header-rows: 1
@@ -568,25 +752,25 @@ its agreement is taken against the extracted bank.
      - 0
    * - average power at 100 kS/s (uW)
      - at most 10 at tt
-     - 0.538
-     - 0.231
-     - 1.54
-     - 0.925
-     - 0.430
+     - 0.543
+     - 0.236
+     - 1.55
+     - 0.932
+     - 0.435
    * - charge per conversion (pC)
      - 
-     - 4.48
-     - 2.14
+     - 4.53
+     - 2.18
      - 11.7
-     - 7.01
-     - 3.98
+     - 7.06
+     - 4.02
    * - decision time, 0.25 LSB overdrive (ns)
      - at most 40 at ss
      - 18.3
-     - 24.8
+     - 24.9
      - 21.4
-     - 22.6
-     - 24.2
+     - 22.7
+     - 24.3
    * - decision cases wrong at the strobe's fall, and at the capture edge
      - 0, 0 (the project's rows)
      - 0, 0
@@ -617,11 +801,11 @@ its agreement is taken against the extracted bank.
      - 1.58
    * - en_w after en, at the rise and at the fall (ns)
      - 
-     - 16.9, 1.93
+     - 16.9, 1.94
      - 17.0, 3.34
      - 20.4, 1.19
      - 21.5, 1.35
-     - 22.4, 2.24
+     - 22.4, 2.25
    * - supply current, strobe low, both rates (uA)
      - at most 1 at ff (the project's row: every corner)
      - 0.0136
@@ -652,11 +836,11 @@ its agreement is taken against the extracted bank.
      - 0, 0, 0
    * - co-simulation: power over nine conversions at 100 kS/s (uW)
      - 
-     - 0.559
-     - 0.253
-     - 1.54
-     - 0.941
-     - 0.447
+     - 0.566
+     - 0.258
+     - 1.55
+     - 0.949
+     - 0.453
    * - model against transistors, largest threshold difference (LSB)
      - at most 0.2
      - 0.0093
@@ -721,10 +905,10 @@ With fast high the converter ran 128 conversions at 1 MS/s at tt with every bloc
      - 0
    * - average power (uW)
      - at most 60 (stretch)
-     - 5.41
+     - 5.47
    * - charge per conversion (pC)
      - 
-     - 4.51
+     - 4.55
    * - held error, vin at sampling to vh at decision (LSB)
      - 
      - 0.073
@@ -861,8 +1045,9 @@ CPU time
 ~~~~~~~~
 
 CPU time of ngspice for each command bench in the same CI run, as each bench prints it. The
-configurations and benches ran side by side, about ten ngspice at a time on the 8 cores, so these
-times include the slowdown of a loaded machine. The co-simulation's time includes its bank sweep.
+configurations and benches ran side by side, about eighteen ngspice at a time on the 8 cores at the
+start, so these times include the slowdown of a loaded machine. The co-simulation's time includes
+its bank sweep.
 
 .. list-table::
    :header-rows: 1
@@ -874,43 +1059,64 @@ times include the slowdown of a loaded machine. The co-simulation's time include
      - sf 1.32 V 85 C
      - fs 1.08 V 85 C
    * - ramp (min)
-     - 16.0 (0)
-     - 22.3 (0)
+     - 19.8 (1)
+     - 24.8 (0)
+     - 21.1 (0)
+     - 20.3 (0)
      - 18.1 (0)
-     - 17.2 (0)
-     - 15.4 (0)
    * - decision (min)
-     - 10.6 (0)
-     - 15.1 (0)
-     - 11.0 (0)
-     - 10.9 (0)
-     - 9.1 (0)
+     - 12.1 (0)
+     - 16.1 (0)
+     - 12.3 (0)
+     - 12.2 (0)
+     - 10.8 (0)
    * - idle (min)
-     - 1.0 (0)
+     - 1.3 (0)
      - 1.8 (0)
-     - 1.7 (1)
+     - 1.2 (0)
      - 1.2 (0)
      - 1.1 (0)
    * - cosim (min)
-     - 3.3 (0)
-     - 4.1 (0)
-     - 3.1 (0)
-     - 3.2 (0)
-     - 3.2 (0)
+     - 3.8 (0)
+     - 5.4 (0)
+     - 3.7 (0)
+     - 4.0 (0)
+     - 3.8 (0)
    * - ramp_fast (min)
-     - 15.0 (0)
+     - 16.9 (0)
      - not run
      - not run
+     - not run
+     - not run
+   * - macro: ramp (min)
+     - 28.5 (6)
+     - not run
+     - not run
+     - not run
+     - not run
+   * - macro: decision (min)
+     - not run
+     - 21.4 (4)
+     - not run
+     - not run
+     - not run
+   * - macro: idle (min)
+     - not run
+     - not run
+     - 4.0 (3)
      - not run
      - not run
 
 The extra runs after a stop with "timestep too small" are given in parentheses. The bank, noise and
-model benches print no CPU time. In the same run the idle bench at the eight crossings took 9.9
-CPU-minutes in all. The whole run took 36.0 minutes: half a minute to build the venv, run the unit
-tests and draw the five blocks, 32.6 minutes for the converter's specification rows and 2.8 minutes for its planted faults.
-The four drawn blocks' configurations took under a minute each, beside the converter's. Against the
-run before the blocks were drawn, the ramp took 10% more CPU time over the five corners and the
-decision 2% more.
+model benches print no CPU time. In the same run the idle bench at the eight crossings took 13.0
+CPU-minutes in all. The whole run took 47.6 minutes: about a minute to build the venv, run the unit
+tests and draw the blocks and the macro, 43.9 minutes for the converter's specification rows and
+2.9 minutes for its planted faults. The macro's configuration took 25.4 minutes beside it, and the
+blocks' configurations under three minutes each. Against the run before the macro was drawn, the
+converter's ramp took 17% more CPU time over the five corners and its decision 12% more, with about
+eighteen ngspice sharing the 8 cores in place of ten. A later run with the macro's and the
+crossings' configurations at a lower scheduling priority took the converter's rows to 41.4 minutes,
+but the macro's ramp and decision passed their 40-minute time-out, so that change was taken back.
 
 Verification
 ------------
@@ -925,6 +1131,15 @@ runs the kit cells from their own supply. fast is tied low, except in ``ramp_fas
 buffer, and in ``cosim``, where the sequencer drives it. The co-simulation drives smp, stb and fast
 from the sequencer's outputs through kit buffers and loads b0 to b3 with kit buffers as the
 sequencer's inputs.
+
+The macro's configuration runs the same ramp, decision and idle benches on the flat extraction of
+``tiq_adc``, with an ideal source feeding the vdd pin through 5 ohm, and the ramp then prints the
+pin's droop over each strobe (``droop_mv``, the largest mean fall over a strobe, and
+``droop_peak_mv``, the deepest fall from 2 ns before the strobe to 20 ns after its fall, both
+against the pin's level just before the strobe). Its thresholds come from a DC sweep of the whole
+extracted converter with track and strobe held on and the pin held at the supply. At tt the ramp
+also runs the behavioural view in Icarus on the ramp's sampled levels with that run's DC thresholds
+(``model_code_errors``, judged conversions only).
 
 .. list-table::
    :header-rows: 1
@@ -1028,7 +1243,7 @@ if a case that it counts was never reached. The reset test checks every output b
 reset value, and for unknown levels, with the clock stopped and the inputs unknown, with the clock
 running, and with reset asserted during a strobe.
 
-Four planted faults, each a patch that sign-off applies to a copy, must be caught:
+Five planted faults, each a patch that sign-off applies to a copy, must be caught:
 
 .. list-table::
    :header-rows: 1
@@ -1048,28 +1263,37 @@ Four planted faults, each a patch that sign-off applies to a copy, must be caugh
    * - the strobe held for two sequencer cycles
      - ``rtl/tiq_seq.sv``
      - row ``logic_bench``
+   * - the supply tower of the latch row and the encoder started on Metal2, so its Via1 is left out
+     - ``layout/tiq_adc.py``
+     - LVS of ``signoff/tiq_adc_macro.toml``
 
 Open items
 ----------
 
 The items below are open or were not run. ``signoff/pending`` lists the first, with the parts not
-built yet (the converter drawn whole, its views, the model's sigma row and the trim), and ``make
-test`` prints it.
+built yet (the model's sigma row and the trim), and ``make test`` prints it.
 
-- The whole of CI took 36.0 minutes on 8 cores with every block extracted, over its aim of
-  30 minutes, after four recorded attempts to shorten it (``signoff/pending``). The co-simulation at
-  the five corners, the idle window with fast high and the extracted blocks added CPU time, and the
-  run is bound by the CPU time of ngspice at the edges of each conversion. The command benches'
-  ngspice took about 195 CPU-minutes, besides the bank, noise and model decks, which print none.
+- The whole of CI took 47.6 minutes on 8 cores with the macro's configuration in it, over its aim of
+  30 minutes, after five recorded attempts to shorten it (``signoff/pending``). The macro's benches
+  added 54 CPU-minutes of ngspice, and with about eighteen ngspice on the eight cores the
+  converter's own ramp and decision took 17% and 12% more CPU time than in the run before. The run
+  is bound by the CPU time of ngspice at the edges of each conversion.
 - The decision cases at 1 MS/s and the same-side decision cases run outside CI, by ``make
   decision-extra`` and ``make crossings``, and the 1 MS/s ramp runs in CI at typical only.
 - At the crossings of the specification's ranges, only the idle rows (in CI) were run with every
   block extracted, and the same-side decision cases on the circuits with wire estimates before the
   blocks were drawn. The bank, noise and decision figures of the Crossings document are from an
   earlier commit, before the wide sample switch and the wire estimates.
-- Every block is drawn and simulated from its extraction, but no layout joins them, so the wire
-  between the blocks is still an estimate from the floor plan.
-- The five plates of the hold capacitor alone are larger than the aim of 10,000 um2 for the macro.
+- The macro takes 17,604 um2 against the aim of 10,000 um2, since the five plates of the hold
+  capacitor alone take 14,800 um2.
+- The extraction carries capacitance only. The resistance of the supply rails, which the towers feed
+  from the left end of each 136 um row, and of the wires between the blocks is not simulated, and
+  the grid's 5 ohm stands for the supply's whole resistance outside the macro.
+- Only the rows that the specification names for the macro (decision time at ss, the ramp's code
+  errors and power at tt, idle current at ff) were run on its flat extraction.
+- The LEF abstract gives no diffusion area on the outputs for antenna checks. The behavioural model
+  does not check the track time or the source's impedance, and it takes any high vdd pin as a
+  supply in range. The example schematic is netlisted by a unit test and was not simulated in CI.
 - The transition noise is an estimate from .noise.
 - The threshold model's sigma is not compared with the spread of the 20 seeds, and the model
   re-simulates each channel's own devices, so it can't predict a size that was not simulated.

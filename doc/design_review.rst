@@ -255,9 +255,11 @@ reading its netlists, benches, model, logic and documents.
      - A floor plan in the datasheet, and an estimate from it on every net between blocks and every
        long net inside the undrawn blocks, beside the instance that drives it. Once every block was
        drawn, each block's own wire came from its extraction and only the nets between blocks kept
-       an estimate.
+       an estimate. With the converter drawn whole, those estimates follow its drawn routes, and the
+       macro's configuration simulates the flat extraction, which carries every wire.
      - Every converter bench at every corner, in particular ``decision`` at ss (row
-       ``decision_time``) and ``ramp`` at tt (row ``power``).
+       ``decision_time``) and ``ramp`` at tt (row ``power``), and the same rows in
+       ``signoff/tiq_adc_macro.toml`` on the flat extraction.
    * - 29
      - The sequencer drove the transistors only at typical, outside CI, with a window of 0 to 15 and
        count 0, so wake never rose, and fast low.
