@@ -118,6 +118,18 @@ class Cells:
         return self.variants[key]
 
 
+def labels(cell):
+    """(text, metal, point in um) of each pin label drawn in the cell itself, not in its subcells."""
+    layout = cell.layout()
+    found = []
+    for metal, text in TEXT.items():
+        index = layout.find_layer(*text)
+        if index is not None:
+            found += [(shape.text_string, metal, db.DPoint(shape.dtext.x, shape.dtext.y))
+                      for shape in cell.shapes(index).each(db.Shapes.STexts)]
+    return found
+
+
 def boxes(cell, layer):
     layout = cell.layout()
     region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout.kit import (METAL1, METAL2, METAL3, METAL4, METAL5, MOS, TEXT, TOPMETAL1, TOPMETAL2, micrometres,
+from layout.kit import (METAL1, METAL2, METAL3, METAL4, METAL5, MOS, TOPMETAL1, TOPMETAL2, labels, micrometres,
                         read_schematic)
 
 # LEF names of the kit's tech LEF, bottom up
@@ -132,14 +132,11 @@ def metal(layout, cell, layer):
     return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def labels(layout, cell):
+def net_labels(layout, cell):
     """(text, LEF layer, point) of the net labels drawn in the cell itself."""
-    found = []
-    for name, layer in METALS.items():
-        index = layout.find_layer(*TEXT[layer])
-        if index is not None:
-            found += [(shape.text_string, name, shape.text_pos) for shape in cell.shapes(index).each(db.Shapes.STexts)]
-    return found
+    names = {layer: name for name, layer in METALS.items()}
+    return [(text, names[metal], point.to_itype(layout.dbu)) for text, metal, point in labels(cell)
+            if metal in names]
 
 
 def pin_shapes(wires, found):
@@ -201,7 +198,7 @@ def abstract(gds, schematic_path=None, tables=PINS):
     if sorted(table) != sorted(ports):
         raise LefError(f"the pin table of {top.name} lists {' '.join(sorted(table))}, "
                        f"and its schematic's ports are {' '.join(sorted(ports))}")
-    found = labels(layout, top)
+    found = net_labels(layout, top)
     names = {text for text, _, _ in found}
     if missing := [port for port in ports if port not in names]:
         raise LefError(f"no label for the ports {' '.join(missing)} in {top.name}")

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout.kit import (METAL1, METAL2, METAL3, METAL4, METAL5, NBULAY, NWELL, TEXT, TOPMETAL1, TOPMETAL2, TOPVIA1,
-                        TOPVIA2, VIA1, VIA2, VIA3, VIA4, VIA_HALF, Pen, boxes, kit_library, new_layout, pcell, write)
+from layout.kit import (METAL1, METAL2, METAL3, METAL4, METAL5, NBULAY, NWELL, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2,
+                        VIA1, VIA2, VIA3, VIA4, VIA_HALF, Pen, boxes, kit_library, labels, new_layout, pcell, write)
 
 OUTPUT = Path("build/gds/tiq_adc.gds")
 TOP = "tiq_adc"
@@ -61,18 +61,8 @@ DECAP_SIZE = (19.4, 48.0)
 
 
 def ports_of(cell):
-    """Each label on a pin text layer of the cell itself: name to (layer, x, y)."""
-    layout = cell.layout()
-    found = {}
-    for metal, text in TEXT.items():
-        index = layout.find_layer(*text)
-        if index is None:
-            continue
-        for shape in cell.shapes(index).each():
-            if shape.is_text():
-                label = shape.dtext
-                found[label.string] = (metal, label.x, label.y)
-    return found
+    """Each pin label of the cell itself: name to (metal, x, y)."""
+    return {text: (metal, point.x, point.y) for text, metal, point in labels(cell)}
 
 
 def load(layout, name):

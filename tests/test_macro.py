@@ -142,11 +142,13 @@ def test_the_grid_needs_one_supply_line(deck):
 
 
 def test_the_macro_sweep_reads_the_converter_outputs():
-    deck = converter.whole_sweep()
+    deck = converter.whole_sweep([f"v(xdut.t{k})" for k in range(1, 16)], "bank.txt")
     assert "xdut vin smp stb 0 b0 b1 b2 b3 vdd 0 tiq_adc" in deck
     assert "vdd vdd 0 {vdd}" in deck
     saved = re.search(r"(?m)^save (.*)$", deck).group(1).split()
     assert saved == [f"v(xdut.t{k})" for k in range(1, 16)]
+    assert "wrdata bank.txt " + " ".join(saved) in deck
+    assert deck.endswith(".endc\n.end\n")
 
 
 # the behavioural view against the transistors

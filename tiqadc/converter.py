@@ -298,19 +298,19 @@ def dc_thresholds(setup, minutes=10):
     the first threshold with 'timestep too small' on vdd, and the grid acts in the transients.
     """
     if setup.whole:
-        deck, channels = whole_sweep(), [f"v(xdut.{name[2:-1]})" for name in CHANNELS]
+        channels = [f"v(xdut.{name[2:-1]})" for name in CHANNELS]
+        deck = whole_sweep(channels, "bank.txt")
     else:
-        deck, channels = deck_body("bank.sp"), CHANNELS
-    log = setup.run("bank", setup.preamble("* bank sweep for the thresholds") + deck + "\n.end\n", minutes)
+        deck, channels = deck_body("bank.sp") + "\n.end\n", CHANNELS
+    log = setup.run("bank", setup.preamble("* bank sweep for the thresholds") + deck, minutes)
     data = measure.read_wrdata(setup.folder / "bank.txt", ["v-sweep", *channels])
     data.update({name: data[channel] for name, channel in zip(CHANNELS, channels)})
     print(post_bank.start_note(log, data, setup.vdd))
     return measure.thresholds(data["v-sweep"], [data[name] for name in CHANNELS], setup.vdd)
 
 
-def whole_sweep():
+def whole_sweep(channels, data_file):
     """The bank deck's sweep on the whole converter: track and strobe held on, the input through its source."""
-    channels = " ".join(f"v(xdut.t{k})" for k in range(1, measure.CHANNELS + 1))
     return "\n".join([
         "vdd vdd 0 {vdd}",
         "vbench vdd_bench 0 {vdd}",
@@ -323,11 +323,5 @@ def whole_sweep():
         f"cpin vin 0 {PIN_CAPACITANCE}",
         "xdut vin smp stb 0 b0 b1 b2 b3 vdd 0 tiq_adc",
         ".dc vin 0 {0.9*vdd} 0.5m",
-        ".control",
-        f"save {channels}",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata bank.txt {channels}",
-        ".endc",
+        *control(channels, data_file),
     ])
