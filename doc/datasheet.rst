@@ -623,10 +623,14 @@ with the benches' source: vin through 1 kohm with 1 pF on the pin, and vdd throu
 Results
 -------
 
-The figures come from the last run of ``bash .ci/run``, on the commit "Draw the converter whole
-from its blocks with supply straps, towers and decoupling, sign it off extracted flat in its own
-configuration with the supply fed through the grid, and write its LEF abstract, behavioural
-SystemVerilog view and xschem symbol", in a fresh clone with an empty HOME on an 8-core machine.
+The figures come from the last run of ``bash .ci/run``, on the commit "Read the blocks' pin
+labels in one place, the layout module, for the macro's script and the LEF writer, and let the
+macro's threshold sweep end with the converter's own control block; the macro's GDS, its LEF and
+the sweep's deck come out the same", in a fresh clone with an empty HOME on an 8-core machine. An
+earlier run on the commit "Draw the converter whole from its blocks with supply straps, towers and
+decoupling, sign it off extracted flat in its own configuration with the supply fed through the
+grid, and write its LEF abstract, behavioural SystemVerilog view and xschem symbol" gave every
+figure of every configuration the same.
 The table below is the converter's configuration, which simulates every block from its own
 extraction under the top level's schematic with the wire estimates of the drawn routes. The model's
 figures are its own, computed at each corner from its device runs, and its agreement is taken
@@ -634,7 +638,7 @@ against the extracted bank.
 
 The rows that the specification names for the converter drawn whole were run three ways: with
 every block from its schematic and the wire estimates (``make -j3 schematic-figures``, on the
-sources of the same commit, outside CI), with every block extracted (the converter's configuration
+sources of the earlier commit, whose circuits and benches are those of the run, outside CI), with every block extracted (the converter's configuration
 in that CI run), and on the flat extraction of the whole macro with its supply through 5 ohm of
 grid (``signoff/tiq_adc_macro.toml`` in that CI run). The macro's configuration runs only these
 rows, at the corners that they name, and the other figures of this section were not run on the
@@ -1035,7 +1039,7 @@ code of those thresholds or from the converter's code at the capture edge, wake_
 results after which wake is at the wrong level and wake edges away from a capture, and
 sequence_errors counts missing, extra or misplaced edges of smp, stb, valid and fast (20 ns of
 tolerance). In the same CI run all three figures were 0 at every corner, with no extra run, and
-ngspice took 190 to 254 s of CPU time a corner with the bank's sweep (``cosim`` in the Results
+ngspice took 244 to 361 s of CPU time a corner with the bank's sweep (``cosim`` in the Results
 table).
 
 .. image:: ramp_codes.png
@@ -1059,64 +1063,65 @@ its bank sweep.
      - sf 1.32 V 85 C
      - fs 1.08 V 85 C
    * - ramp (min)
-     - 19.8 (1)
-     - 24.8 (0)
-     - 21.1 (0)
-     - 20.3 (0)
-     - 18.1 (0)
+     - 20.1 (1)
+     - 25.8 (0)
+     - 21.7 (0)
+     - 21.0 (0)
+     - 18.7 (0)
    * - decision (min)
+     - 14.1 (0)
+     - 17.6 (0)
+     - 14.3 (0)
+     - 14.4 (0)
      - 12.1 (0)
-     - 16.1 (0)
-     - 12.3 (0)
-     - 12.2 (0)
-     - 10.8 (0)
    * - idle (min)
      - 1.3 (0)
-     - 1.8 (0)
-     - 1.2 (0)
-     - 1.2 (0)
-     - 1.1 (0)
+     - 1.9 (0)
+     - 1.3 (0)
+     - 1.5 (0)
+     - 1.3 (0)
    * - cosim (min)
-     - 3.8 (0)
-     - 5.4 (0)
-     - 3.7 (0)
-     - 4.0 (0)
-     - 3.8 (0)
+     - 4.3 (0)
+     - 6.0 (0)
+     - 4.3 (0)
+     - 4.2 (0)
+     - 4.1 (0)
    * - ramp_fast (min)
-     - 16.9 (0)
+     - 19.5 (0)
      - not run
      - not run
      - not run
      - not run
    * - macro: ramp (min)
-     - 28.5 (6)
+     - 29.8 (6)
      - not run
      - not run
      - not run
      - not run
    * - macro: decision (min)
      - not run
-     - 21.4 (4)
+     - 22.1 (4)
      - not run
      - not run
      - not run
    * - macro: idle (min)
      - not run
      - not run
-     - 4.0 (3)
+     - 4.4 (3)
      - not run
      - not run
 
 The extra runs after a stop with "timestep too small" are given in parentheses. The bank, noise and
-model benches print no CPU time. In the same run the idle bench at the eight crossings took 13.0
-CPU-minutes in all. The whole run took 47.6 minutes: about a minute to build the venv, run the unit
-tests and draw the blocks and the macro, 43.9 minutes for the converter's specification rows and
-2.9 minutes for its planted faults. The macro's configuration took 25.4 minutes beside it, and the
-blocks' configurations under three minutes each. Against the run before the macro was drawn, the
-converter's ramp took 17% more CPU time over the five corners and its decision 12% more, with about
-eighteen ngspice sharing the 8 cores in place of ten. A later run with the macro's and the
-crossings' configurations at a lower scheduling priority took the converter's rows to 41.4 minutes,
-but the macro's ramp and decision passed their 40-minute time-out, so that change was taken back.
+model benches print no CPU time. In the same run the idle bench at the eight crossings took 13.6
+CPU-minutes in all. The whole run took 50.9 minutes: about a minute to build the venv, run the unit
+tests and draw the blocks and the macro, 46.9 minutes for the converter's specification rows and
+3.1 minutes for its planted faults. The macro's configuration took 26.6 minutes beside it, and the
+blocks' configurations under three minutes each. The earlier run with the same circuits took
+47.6 minutes in all. Against the run before the macro was drawn, the converter's ramp took 21% more
+CPU time over the five corners and its decision 28% more, with about eighteen ngspice sharing the
+8 cores in place of ten. A run with the macro's and the crossings' configurations at a lower
+scheduling priority took the converter's rows to 41.4 minutes, but the macro's ramp and decision
+passed their 40-minute time-out, so that change was taken back.
 
 Verification
 ------------
@@ -1273,11 +1278,12 @@ Open items
 The items below are open or were not run. ``signoff/pending`` lists the first, with the parts not
 built yet (the model's sigma row and the trim), and ``make test`` prints it.
 
-- The whole of CI took 47.6 minutes on 8 cores with the macro's configuration in it, over its aim of
-  30 minutes, after five recorded attempts to shorten it (``signoff/pending``). The macro's benches
-  added 54 CPU-minutes of ngspice, and with about eighteen ngspice on the eight cores the
-  converter's own ramp and decision took 17% and 12% more CPU time than in the run before. The run
-  is bound by the CPU time of ngspice at the edges of each conversion.
+- The whole of CI took 50.9 minutes on 8 cores with the macro's configuration in it (47.6 minutes in
+  an earlier run of the same circuits), over its aim of 30 minutes, after five recorded attempts to
+  shorten it (``signoff/pending``). The macro's benches added 56 CPU-minutes of ngspice, and with
+  about eighteen ngspice on the eight cores the converter's own ramp and decision took 21% and 28%
+  more CPU time than in the run before the macro. The run is bound by the CPU time of ngspice at the
+  edges of each conversion.
 - The decision cases at 1 MS/s and the same-side decision cases run outside CI, by ``make
   decision-extra`` and ``make crossings``, and the 1 MS/s ramp runs in CI at typical only.
 - At the crossings of the specification's ranges, only the idle rows (in CI) were run with every

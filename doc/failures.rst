@@ -394,3 +394,10 @@ Supply spikes at the strobe's edges
    clock buffer has a time constant of 7 ps with 5 ohm, so it does not hold the pin over a
    nanosecond. The ramp and the decision cases on the macro gave no wrong code and no latch move
    with them, and the ramp bench now prints the mean and the peak.
+
+Macro's benches starved at a lower priority
+   With the macro's configuration in it, CI took 47.6 minutes against 36.0 before. The next run
+   started the macro's and the crossings' sign-off at nice 10, so that the converter's
+   configuration, which holds the longest chain of benches, would get the cores first. Its rows then
+   took 41.4 minutes in place of 43.9, but the macro's ramp and decision ran past their 40-minute
+   time-out and CI failed at 46.1 minutes. The priority was taken back, and the CI time stays open.
