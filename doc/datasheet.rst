@@ -339,10 +339,15 @@ Sample switch and hold capacitor
 
 Each block is DRC clean in the kit's KLayout deck and matches its schematic in LVS in its own
 configuration, ``signoff/BLOCK.toml``, of kind analog at the specification's five corners.
-``layout/rules.py`` measures two of the kit's rules on each block as well: LU.b, where every part of
-an N+ area must lie within 20 um of a substrate tie, and the wide-metal spacing rules M1.e, M1.f,
-M2.e to M5.e, M2.f to M5.f and TM2.bR. The converter's configurations simulate every block from its
-extraction.
+``layout/rules.py`` measures three groups of the kit's rules on each block as well:
+
+- LU.b, where every part of an N+ area must lie within 20 um of a substrate tie.
+- The wide-metal spacing rules M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR.
+- The metal enclosures of every contact and via (M1.c, V1.c to V4.c, M2.c to M5.c, TV1.c, TV1.d,
+  TV2.c and TV2.d), where any part of a cut outside its metal counts. The kit's deck measures
+  those enclosures only where the cut's edge lies inside the metal.
+
+The converter's configurations simulate every block from its extraction.
 
 Each block's configuration holds one row of the project's own on that block alone, on its
 extracted netlist. The latch is written both ways and then held for 10 us against the other answer.
@@ -496,7 +501,7 @@ converter's own benches at the corners that these rows name. The benches find ``
 in the netlist and then feed the vdd pin through 5 ohm of supply grid and bond, and take the
 thresholds that judge the codes from a DC sweep of the whole extracted converter with the pin held
 at the supply (through the grid that sweep stopped at the first threshold). ``layout/rules.py``
-measures LU.b and the wide-metal rules on the macro too. A planted fault in the top-level script, a
+measures LU.b, the wide-metal rules and the cuts' enclosures on the macro too. A planted fault in the top-level script, a
 tower that starts on Metal2 and so leaves its Via1 out, cuts the latch row and the encoder off the
 vdd strap, and LVS fails on it.
 

@@ -401,3 +401,11 @@ Macro's benches starved at a lower priority
    configuration, which holds the longest chain of benches, would get the cores first. Its rows then
    took 41.4 minutes in place of 43.9, but the macro's ramp and decision ran past their 40-minute
    time-out and CI failed at 46.1 minutes. The priority was taken back, and the CI time stays open.
+
+TopVia1 off its Metal5 strip
+   The vss tower that starts on Metal5 has no pad of its own on that layer, and the strip that joins
+   it to the switch's stack began at the tower's centre, so half of its TopVia1 lay off Metal5
+   (TV1.c). The kit's deck measures an enclosure only where the cut's edge lies inside the metal,
+   and it passed the macro. The strip now starts at the tower's edge, 0.29 um beyond the via, and
+   ``layout/rules.py`` flags any part of a contact or via that lies outside a metal that must
+   enclose it.

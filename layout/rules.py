@@ -20,6 +20,7 @@ METALS = {
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
 }
+TOPMETAL1 = (126, 0)
 
 LU_B_REACH = 20.0
 LU_B_STEP = 0.5
@@ -30,6 +31,18 @@ for level in range(2, 6):
     WIDE_RULES.append((f"M{level}.e", f"Metal{level}", 0.24, 0.39, 1.0))
     WIDE_RULES.append((f"M{level}.f", f"Metal{level}", 0.6, 10.0, 10.0))
 WIDE_RULES.append(("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0))
+
+# Each cut and the metals that must enclose it, under the kit's rule for that enclosure. The deck
+# measures an enclosure only where the cut's edge lies inside the metal, so a cut that pokes out of
+# its metal passes there; here any part of a cut outside its metal counts.
+CUTS = {"Cont": (6, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
+        "TopVia1": (125, 0), "TopVia2": (133, 0)}
+CUT_RULES = [("M1.c", "Cont", "Metal1")]
+for level in range(1, 5):
+    CUT_RULES.append((f"V{level}.c", f"Via{level}", f"Metal{level}"))
+    CUT_RULES.append((f"M{level + 1}.c", f"Via{level}", f"Metal{level + 1}"))
+CUT_RULES += [("TV1.c", "TopVia1", "Metal5"), ("TV1.d", "TopVia1", "TopMetal1"),
+              ("TV2.c", "TopVia2", "TopMetal1"), ("TV2.d", "TopVia2", "TopMetal2")]
 
 
 class InputError(Exception):
@@ -123,17 +136,27 @@ def wide_spacing(layout, cell, metal, space, width, run):
     return [box.to_dtype(layout.dbu) for box in ordered]
 
 
+def cut_outside(layout, cell, cut, metal):
+    layers = dict(METALS, TopMetal1=TOPMETAL1)
+    outside = shapes(layout, cell, CUTS[cut]) - shapes(layout, cell, layers[metal])
+    boxes = [polygon.bbox() for polygon in outside.each()]
+    ordered = sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top))
+    return [box.to_dtype(layout.dbu) for box in ordered]
+
+
 def check(layout, cell):
     results = [("LU.b", lu_b(layout, cell))]
     for rule, metal, space, width, run in WIDE_RULES:
         results.append((rule, wide_spacing(layout, cell, metal, space, width, run)))
+    for rule, cut, metal in CUT_RULES:
+        results.append((rule, cut_outside(layout, cell, cut, metal)))
     return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m layout.rules",
-        description="Check LU.b and the wide-metal spacing rules of SG13G2 on a GDS.",
+        description="Check LU.b, the wide-metal spacing rules and the cuts' metal enclosures of SG13G2 on a GDS.",
     )
     parser.add_argument("gds")
     parser.add_argument("--top", help="cell to check, needed when the file has several top cells")
@@ -147,8 +170,9 @@ def main(argv=None):
 
     present = [name for name, layer in METALS.items() if not shapes(layout, cell, layer).is_empty()]
     has_activ = not shapes(layout, cell, ACTIV).is_empty()
-    if not present and not has_activ:
-        print(f"error: {cell.name} has no Activ and no metal, nothing to check", file=sys.stderr)
+    has_cuts = any(not shapes(layout, cell, layer).is_empty() for layer in CUTS.values())
+    if not present and not has_activ and not has_cuts:
+        print(f"error: {cell.name} has no Activ, metal or cut, nothing to check", file=sys.stderr)
         return 2
 
     if nplus_and_ties(layout, cell)[0].is_empty():

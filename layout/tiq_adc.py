@@ -214,7 +214,7 @@ def build():
     for net, x, y, low, _ in TOWERS:
         tower(pen, x, y, low)
         if low == METAL5:
-            pen.box(METAL5, x, y - 0.4, CORE_X + 21.5, y + 0.4)
+            pen.box(METAL5, x - TOWER_HALF, y - 0.4, CORE_X + 21.5, y + 0.4)
 
     write(layout, OUTPUT)
     return layout

@@ -17,6 +17,10 @@ IND = (27, 0)
 METAL1 = (8, 0)
 TOPMETAL2 = (134, 0)
 METALN = {2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+CUT_LAYERS = {"Cont": (6, 0), "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0),
+              "TopVia1": (125, 0), "TopVia2": (133, 0)}
+METAL_LAYERS = {"Metal1": METAL1, **{f"Metal{level}": layer for level, layer in METALN.items()},
+                "TopMetal1": (126, 0), "TopMetal2": TOPMETAL2}
 
 
 def draw(path, shapes, top="TOP"):
@@ -213,6 +217,96 @@ def test_tm2_br_exempt_under_inductor(tmp_path):
     assert spacing(path, "TM2.bR") == []
 
 
+# cuts outside their metals
+
+def outside(path, rule):
+    layout, cell = rules.load(str(path))
+    _, cut, metal = next(entry for entry in rules.CUT_RULES if entry[0] == rule)
+    return rules.cut_outside(layout, cell, cut, metal)
+
+
+def topvia1_on_strip(strip_left):
+    """A TopVia1 at (11, 83.61) under a TopMetal1 pad, on a Metal5 strip that starts at strip_left."""
+    return [((125, 0), (10.79, 83.40, 11.21, 83.82)), ((126, 0), (10.0, 82.61, 12.0, 84.61)),
+            (METALN[5], (strip_left, 83.21, 23.5, 84.01))]
+
+
+def test_topvia1_half_off_its_metal5_strip_fails(tmp_path):
+    path = draw(tmp_path / "strip.gds", topvia1_on_strip(11.0))
+    boxes = outside(path, "TV1.c")
+    assert len(boxes) == 1
+    assert (boxes[0].left, boxes[0].bottom) == pytest.approx((10.79, 83.40))
+    assert (boxes[0].right, boxes[0].top) == pytest.approx((11.0, 83.82))
+    assert outside(path, "TV1.d") == []
+
+
+def test_topvia1_on_the_strip_under_the_pad_passes(tmp_path):
+    path = draw(tmp_path / "strip.gds", topvia1_on_strip(10.5))
+    assert outside(path, "TV1.c") == []
+    assert outside(path, "TV1.d") == []
+
+
+def test_cut_on_two_abutting_pieces_of_metal_passes(tmp_path):
+    shapes = [((19, 0), (0, 0, 0.19, 0.19)), (METAL1, (-0.1, -0.1, 0.1, 0.3)), (METAL1, (0.1, -0.1, 0.3, 0.3)),
+              (METALN[2], (-0.1, -0.1, 0.3, 0.3))]
+    path = draw(tmp_path / "abut.gds", shapes)
+    assert outside(path, "V1.c") == []
+
+
+def test_cut_clear_of_its_metal_is_flagged_whole(tmp_path):
+    shapes = [((19, 0), (0, 0, 0.19, 0.19)), (METAL1, (1, 0, 2, 1)), (METALN[2], (-0.1, -0.1, 0.3, 0.3))]
+    boxes = outside(draw(tmp_path / "clear.gds", shapes), "V1.c")
+    assert len(boxes) == 1
+    assert boxes[0].width() == pytest.approx(0.19) and boxes[0].height() == pytest.approx(0.19)
+
+
+def test_cut_of_a_subcell_is_checked(tmp_path):
+    path = tmp_path / "nested.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top, child = layout.create_cell("TOP"), layout.create_cell("CHILD")
+    child.shapes(layout.layer(29, 0)).insert(db.DBox(0, 0, 0.19, 0.19))
+    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(5, 5))))
+    top.shapes(layout.layer(*METALN[2])).insert(db.DBox(4.9, 4.9, 5.1, 5.3))
+    top.shapes(layout.layer(*METALN[3])).insert(db.DBox(4.9, 4.9, 5.3, 5.3))
+    layout.write(str(path))
+    boxes = outside(path, "V2.c")
+    assert len(boxes) == 1
+    assert (boxes[0].left, boxes[0].right) == pytest.approx((5.1, 5.19))
+    assert outside(path, "M3.c") == []
+
+
+@pytest.mark.parametrize("rule, cut, metal", rules.CUT_RULES)
+def test_each_cut_rule_names_its_own_metal(tmp_path, rule, cut, metal):
+    # the cut sits whole in its other metal and half off this one, so only this rule fires
+    box = (0, 0, 0.4, 0.4)
+    shapes = [(CUT_LAYERS[cut], box), (METAL_LAYERS[metal], (0.2, -0.2, 1.0, 0.6))]
+    shapes += [(METAL_LAYERS[other], (-0.5, -0.5, 0.9, 0.9))
+               for _, other_cut, other in rules.CUT_RULES if other_cut == cut and other != metal]
+    result = run_cli(draw(tmp_path / "half.gds", shapes))
+    assert result.returncode == 1
+    found = counts(result.stdout)
+    assert {name for name, count in found.items() if count} == {rule}
+    assert found[rule] == 1
+    assert f"{rule} at (0.000, 0.000) to (0.200, 0.400) um" in result.stdout
+
+
+def test_via_off_the_lower_and_the_upper_metal_in_turn(tmp_path):
+    cut = ((19, 0), (0, 0, 0.19, 0.19))
+    whole, half = (-0.1, -0.1, 0.3, 0.3), (0.1, -0.1, 0.3, 0.3)
+    lower_off = draw(tmp_path / "lower.gds", [cut, (METAL1, half), (METALN[2], whole)])
+    upper_off = draw(tmp_path / "upper.gds", [cut, (METAL1, whole), (METALN[2], half)])
+    assert len(outside(lower_off, "V1.c")) == 1 and outside(lower_off, "M2.c") == []
+    assert outside(upper_off, "V1.c") == [] and len(outside(upper_off, "M2.c")) == 1
+
+
+def test_cuts_alone_are_checked(tmp_path):
+    result = run_cli(draw(tmp_path / "cuts.gds", [((66, 0), (0, 0, 0.19, 0.19))]))
+    assert result.returncode == 1
+    found = counts(result.stdout)
+    assert found["V4.c"] == 1 and found["M5.c"] == 1
+
+
 # command line
 
 def test_clean_layout_exits_zero(tmp_path):
@@ -220,7 +314,7 @@ def test_clean_layout_exits_zero(tmp_path):
     result = run_cli(draw(tmp_path / "clean.gds", shapes))
     assert result.returncode == 0, result.stdout + result.stderr
     found = counts(result.stdout)
-    assert set(found) == {entry[0] for entry in rules.WIDE_RULES} | {"LU.b"}
+    assert set(found) == {entry[0] for entry in rules.WIDE_RULES + rules.CUT_RULES} | {"LU.b"}
     assert not any(found.values())
 
 

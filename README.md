@@ -189,4 +189,7 @@ alone leaves out.
 
 A find outside the project: the kit's KLayout deck checks the wide-metal spacing with shielding.
 Where a wide region shares edges with the lines, KLayout can drop real pairs depending on the order
-of the shapes. `layout/rules.py` measures those rules without shielding.
+of the shapes. `layout/rules.py` measures those rules without shielding. The deck also measures a
+contact's or a via's metal enclosure only where the cut's edge lies inside the metal, so a cut that
+lies partly off its metal passes it. `layout/rules.py` flags any part of a cut outside either metal
+that must enclose it.
