@@ -628,23 +628,26 @@ with the benches' source: vin through 1 kohm with 1 pF on the pin, and vdd throu
 Results
 -------
 
-The figures come from the last run of ``bash .ci/run``, on the commit "Read the blocks' pin
-labels in one place, the layout module, for the macro's script and the LEF writer, and let the
-macro's threshold sweep end with the converter's own control block; the macro's GDS, its LEF and
-the sweep's deck come out the same", in a fresh clone with an empty HOME on an 8-core machine. An
-earlier run on the commit "Draw the converter whole from its blocks with supply straps, towers and
-decoupling, sign it off extracted flat in its own configuration with the supply fed through the
-grid, and write its LEF abstract, behavioural SystemVerilog view and xschem symbol" gave every
-figure of every configuration the same.
+The figures come from the last run of ``bash .ci/run``, on the commit "Start the macro's Metal5
+strip at the vss tower's edge, so its TopVia1 lies whole on Metal5, and flag any part of a contact
+or via outside its metals in layout/rules.py", in a fresh clone with an empty HOME on an 8-core
+machine. Two earlier runs, on the commits "Read the blocks' pin labels in one place, the layout
+module, for the macro's script and the LEF writer, and let the macro's threshold sweep end with the
+converter's own control block; the macro's GDS, its LEF and the sweep's deck come out the same" and
+"Draw the converter whole from its blocks with supply straps, towers and decoupling, sign it off
+extracted flat in its own configuration with the supply fed through the grid, and write its LEF
+abstract, behavioural SystemVerilog view and xschem symbol", gave the same figures in every
+configuration. Their macro's Metal5 strip to the vss tower began 0.5 um further right, and their
+circuits and benches were otherwise the same.
 The table below is the converter's configuration, which simulates every block from its own
 extraction under the top level's schematic with the wire estimates of the drawn routes. The model's
 figures are its own, computed at each corner from its device runs, and its agreement is taken
 against the extracted bank.
 
 The rows that the specification names for the converter drawn whole were run three ways: with
-every block from its schematic and the wire estimates (``make -j3 schematic-figures``, on the
-sources of the earlier commit, whose circuits and benches are those of the run, outside CI), with every block extracted (the converter's configuration
-in that CI run), and on the flat extraction of the whole macro with its supply through 5 ohm of
+every block from its schematic and the wire estimates (``make -j3 schematic-figures`` outside CI,
+on the sources of the commit "Draw the converter whole ...", whose schematics and benches are those
+of the run), with every block extracted (the converter's configuration in that CI run), and on the flat extraction of the whole macro with its supply through 5 ohm of
 grid (``signoff/tiq_adc_macro.toml`` in that CI run). The macro's configuration runs only these
 rows, at the corners that they name, and the other figures of this section were not run on the
 schematic or on the whole macro.
@@ -1044,7 +1047,7 @@ code of those thresholds or from the converter's code at the capture edge, wake_
 results after which wake is at the wrong level and wake edges away from a capture, and
 sequence_errors counts missing, extra or misplaced edges of smp, stb, valid and fast (20 ns of
 tolerance). In the same CI run all three figures were 0 at every corner, with no extra run, and
-ngspice took 244 to 361 s of CPU time a corner with the bank's sweep (``cosim`` in the Results
+ngspice took 257 to 382 s of CPU time a corner with the bank's sweep (``cosim`` in the Results
 table).
 
 .. image:: ramp_codes.png
@@ -1053,8 +1056,9 @@ table).
 CPU time
 ~~~~~~~~
 
-CPU time of ngspice for each command bench in the same CI run, as each bench prints it. The
-configurations and benches ran side by side, about eighteen ngspice at a time on the 8 cores at the
+CPU time of ngspice for each command bench in the CI run on the commit "Read the blocks' pin labels
+in one place ...", the run before the last, as each bench prints it. The configurations and benches
+ran side by side, about eighteen ngspice at a time on the 8 cores at the
 start, so these times include the slowdown of a loaded machine. The co-simulation's time includes
 its bank sweep.
 
@@ -1121,10 +1125,10 @@ model benches print no CPU time. In the same run the idle bench at the eight cro
 CPU-minutes in all. The whole run took 50.9 minutes: about a minute to build the venv, run the unit
 tests and draw the blocks and the macro, 46.9 minutes for the converter's specification rows and
 3.1 minutes for its planted faults. The macro's configuration took 26.6 minutes beside it, and the
-blocks' configurations under three minutes each. The earlier run with the same circuits took
-47.6 minutes in all. Against the run before the macro was drawn, the converter's ramp took 21% more
-CPU time over the five corners and its decision 28% more, with about eighteen ngspice sharing the
-8 cores in place of ten. A run with the macro's and the crossings' configurations at a lower
+blocks' configurations under three minutes each. The run before it took 47.6 minutes in all, and
+the last run 55.1 minutes. Against the run before the macro was drawn, the converter's ramp took
+21% more CPU time over the five corners and its decision 28% more, with about eighteen ngspice
+sharing the 8 cores in place of ten. A run with the macro's and the crossings' configurations at a lower
 scheduling priority took the converter's rows to 41.4 minutes, but the macro's ramp and decision
 passed their 40-minute time-out, so that change was taken back.
 
@@ -1283,11 +1287,11 @@ Open items
 The items below are open or were not run. ``signoff/pending`` lists the first, with the parts not
 built yet (the model's sigma row and the trim), and ``make test`` prints it.
 
-- The whole of CI took 50.9 minutes on 8 cores with the macro's configuration in it (47.6 minutes in
-  an earlier run of the same circuits), over its aim of 30 minutes, after five recorded attempts to
-  shorten it (``signoff/pending``). The macro's benches added 56 CPU-minutes of ngspice, and with
-  about eighteen ngspice on the eight cores the converter's own ramp and decision took 21% and 28%
-  more CPU time than in the run before the macro. The run is bound by the CPU time of ngspice at the
+- The whole of CI took 55.1 minutes on 8 cores with the macro's configuration in it (50.9 and 47.6
+  minutes in earlier runs of the same circuits), over its aim of 30 minutes, after five recorded
+  attempts to shorten it (``signoff/pending``). In the run of 50.9 minutes the macro's benches added
+  56 CPU-minutes of ngspice, and with about eighteen ngspice on the eight cores the converter's own
+  ramp and decision took 21% and 28% more CPU time than in the run before the macro. The run is bound by the CPU time of ngspice at the
   edges of each conversion.
 - The decision cases at 1 MS/s and the same-side decision cases run outside CI, by ``make
   decision-extra`` and ``make crossings``, and the 1 MS/s ramp runs in CI at typical only.

@@ -29,14 +29,17 @@ vin, fast ────────────────► ┌─────
 
 ## Results
 
-The figures come from the last run of `bash .ci/run`, on the commit "Read the blocks' pin labels in
-one place, the layout module, for the macro's script and the LEF writer, and let the macro's
-threshold sweep end with the converter's own control block; the macro's GDS, its LEF and the
-sweep's deck come out the same", in a fresh clone with an empty HOME on an 8-core machine. An
-earlier run on the commit "Draw the converter whole from its blocks with supply straps, towers and
-decoupling, sign it off extracted flat in its own configuration with the supply fed through the
-grid, and write its LEF abstract, behavioural SystemVerilog view and xschem symbol" gave the same
-figures in every configuration.
+The figures come from the last run of `bash .ci/run`, on the commit "Start the macro's Metal5 strip
+at the vss tower's edge, so its TopVia1 lies whole on Metal5, and flag any part of a contact or via
+outside its metals in layout/rules.py", in a fresh clone with an empty HOME on an 8-core machine.
+Two earlier runs, on the commits "Read the blocks' pin labels in one place, the layout module, for
+the macro's script and the LEF writer, and let the macro's threshold sweep end with the converter's
+own control block; the macro's GDS, its LEF and the sweep's deck come out the same" and "Draw the
+converter whole from its blocks with supply straps, towers and decoupling, sign it off extracted
+flat in its own configuration with the supply fed through the grid, and write its LEF abstract,
+behavioural SystemVerilog view and xschem symbol", gave the same figures in every configuration.
+Their macro's Metal5 strip to the vss tower began 0.5 um further right, and their circuits and
+benches were otherwise the same.
 The table below is the converter's configuration, which simulates every block from its own
 extraction under the top level's schematic, with estimates of the drawn routes between the blocks.
 Each figure is the worst over the five corners of the specification (tt 1.2 V 27 C, ss 1.08 V
@@ -82,9 +85,10 @@ of 10,000 um2, because the hold capacitor's bank covers the array, the latch row
 and sets the size. Its configuration, `signoff/tiq_adc_macro.toml`, checks DRC, LVS and the LEF
 abstract, and simulates the flat extraction with vdd fed through 5 ohm of grid. The rows that the
 specification names for the whole converter were run three ways: with every block from its
-schematic and the wire estimates (`make -j3 schematic-figures` on the sources of the earlier
-commit, whose circuits and benches are those of the run, outside CI), with the blocks extracted (the converter's configuration above) and with the macro
-extracted whole (the macro's configuration), both in the CI run:
+schematic and the wire estimates (`make -j3 schematic-figures` outside CI, on the sources of the
+commit "Draw the converter whole ...", whose schematics and benches are those of the run), with the
+blocks extracted (the converter's configuration above) and with the macro extracted whole (the
+macro's configuration), both in the CI run:
 
 | Figure | Limit | Blocks from schematics | Blocks extracted | Macro extracted whole |
 |---|---|---|---|---|
@@ -115,8 +119,8 @@ The last line of each configuration's run was:
 | signoff/tiq_adc_macro.toml | `SIGNOFF PASS tiq_adc_macro` |
 
 Only `SIGNOFF PASS` is signed off. Every row of the eight configurations was met in that run, the
-five planted faults were caught, and the run took 50.9 minutes on 8 cores (47.6 in the earlier
-run), over the aim of 30 minutes (see Open items).
+five planted faults were caught, and the run took 55.1 minutes on 8 cores (50.9 and 47.6 in the
+earlier runs), over the aim of 30 minutes (see Open items).
 
 ## Use
 
@@ -179,9 +183,9 @@ before it starts.
 ## Open items
 
 `signoff/pending` lists what is not met yet, and `make test` prints it. Every row of the eight
-configurations is met. The one figure in the list is the time of CI: 50.9 minutes on 8 cores with
-the macro's configuration in it, against an aim of 30, after five recorded attempts to shorten it.
-The list also names the parts not built yet: the threshold model's sigma row and the trim. The
+configurations is met. The one figure in the list is the time of CI: 55.1 minutes on 8 cores with
+the macro's configuration in it (50.9 and 47.6 minutes in earlier runs of the same circuits),
+against an aim of 30, after five recorded attempts to shorten it. The list also names the parts not built yet: the threshold model's sigma row and the trim. The
 converter's transients are bound by ngspice's device loads at the strobe's and the clock's edges,
 and the macro's benches added about 56 CPU-minutes. The datasheet's Open items section lists what
 was not run or not built, such as the supply rails' resistance, which the extraction of capacitance
