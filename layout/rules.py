@@ -20,7 +20,8 @@ METALS = {
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
 }
-TOPMETAL1 = (126, 0)
+# TopMetal1 has no wide-metal rule here, only its enclosures of the top vias
+ENCLOSING = dict(METALS, TopMetal1=(126, 0))
 
 LU_B_REACH = 20.0
 LU_B_STEP = 0.5
@@ -137,8 +138,7 @@ def wide_spacing(layout, cell, metal, space, width, run):
 
 
 def cut_outside(layout, cell, cut, metal):
-    layers = dict(METALS, TopMetal1=TOPMETAL1)
-    outside = shapes(layout, cell, CUTS[cut]) - shapes(layout, cell, layers[metal])
+    outside = shapes(layout, cell, CUTS[cut]) - shapes(layout, cell, ENCLOSING[metal])
     boxes = [polygon.bbox() for polygon in outside.each()]
     ordered = sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top))
     return [box.to_dtype(layout.dbu) for box in ordered]

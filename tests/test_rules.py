@@ -227,7 +227,8 @@ def outside(path, rule):
 
 def topvia1_on_strip(strip_left):
     """A TopVia1 at (11, 83.61) under a TopMetal1 pad, on a Metal5 strip that starts at strip_left."""
-    return [((125, 0), (10.79, 83.40, 11.21, 83.82)), ((126, 0), (10.0, 82.61, 12.0, 84.61)),
+    return [(CUT_LAYERS["TopVia1"], (10.79, 83.40, 11.21, 83.82)),
+            (METAL_LAYERS["TopMetal1"], (10.0, 82.61, 12.0, 84.61)),
             (METALN[5], (strip_left, 83.21, 23.5, 84.01))]
 
 
@@ -247,14 +248,14 @@ def test_topvia1_on_the_strip_under_the_pad_passes(tmp_path):
 
 
 def test_cut_on_two_abutting_pieces_of_metal_passes(tmp_path):
-    shapes = [((19, 0), (0, 0, 0.19, 0.19)), (METAL1, (-0.1, -0.1, 0.1, 0.3)), (METAL1, (0.1, -0.1, 0.3, 0.3)),
-              (METALN[2], (-0.1, -0.1, 0.3, 0.3))]
+    shapes = [(CUT_LAYERS["Via1"], (0, 0, 0.19, 0.19)), (METAL1, (-0.1, -0.1, 0.1, 0.3)),
+              (METAL1, (0.1, -0.1, 0.3, 0.3)), (METALN[2], (-0.1, -0.1, 0.3, 0.3))]
     path = draw(tmp_path / "abut.gds", shapes)
     assert outside(path, "V1.c") == []
 
 
 def test_cut_clear_of_its_metal_is_flagged_whole(tmp_path):
-    shapes = [((19, 0), (0, 0, 0.19, 0.19)), (METAL1, (1, 0, 2, 1)), (METALN[2], (-0.1, -0.1, 0.3, 0.3))]
+    shapes = [(CUT_LAYERS["Via1"], (0, 0, 0.19, 0.19)), (METAL1, (1, 0, 2, 1)), (METALN[2], (-0.1, -0.1, 0.3, 0.3))]
     boxes = outside(draw(tmp_path / "clear.gds", shapes), "V1.c")
     assert len(boxes) == 1
     assert boxes[0].width() == pytest.approx(0.19) and boxes[0].height() == pytest.approx(0.19)
@@ -265,7 +266,7 @@ def test_cut_of_a_subcell_is_checked(tmp_path):
     layout = db.Layout()
     layout.dbu = 0.001
     top, child = layout.create_cell("TOP"), layout.create_cell("CHILD")
-    child.shapes(layout.layer(29, 0)).insert(db.DBox(0, 0, 0.19, 0.19))
+    child.shapes(layout.layer(*CUT_LAYERS["Via2"])).insert(db.DBox(0, 0, 0.19, 0.19))
     top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(5, 5))))
     top.shapes(layout.layer(*METALN[2])).insert(db.DBox(4.9, 4.9, 5.1, 5.3))
     top.shapes(layout.layer(*METALN[3])).insert(db.DBox(4.9, 4.9, 5.3, 5.3))
@@ -292,7 +293,7 @@ def test_each_cut_rule_names_its_own_metal(tmp_path, rule, cut, metal):
 
 
 def test_via_off_the_lower_and_the_upper_metal_in_turn(tmp_path):
-    cut = ((19, 0), (0, 0, 0.19, 0.19))
+    cut = (CUT_LAYERS["Via1"], (0, 0, 0.19, 0.19))
     whole, half = (-0.1, -0.1, 0.3, 0.3), (0.1, -0.1, 0.3, 0.3)
     lower_off = draw(tmp_path / "lower.gds", [cut, (METAL1, half), (METALN[2], whole)])
     upper_off = draw(tmp_path / "upper.gds", [cut, (METAL1, whole), (METALN[2], half)])
@@ -301,7 +302,7 @@ def test_via_off_the_lower_and_the_upper_metal_in_turn(tmp_path):
 
 
 def test_cuts_alone_are_checked(tmp_path):
-    result = run_cli(draw(tmp_path / "cuts.gds", [((66, 0), (0, 0, 0.19, 0.19))]))
+    result = run_cli(draw(tmp_path / "cuts.gds", [(CUT_LAYERS["Via4"], (0, 0, 0.19, 0.19))]))
     assert result.returncode == 1
     found = counts(result.stdout)
     assert found["V4.c"] == 1 and found["M5.c"] == 1
